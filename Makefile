@@ -1,0 +1,40 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+.DELETE_ON_ERROR:
+export TMPDIR := /tmp
+
+LOGIC := build/logic
+RTL := $(wildcard rtl/*.sv)
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: all logic test unit rtl-test logic-smoke
+
+all: logic
+
+logic: $(LOGIC)/chain_logic.vvp
+
+$(LOGIC)/chain_logic.vvp: $(RTL) benches/chain_logic.sv
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -s chain_logic -o $@ $^
+
+$(LOGIC)/sequencer_tb.vvp: $(RTL) tests/rtl/sequencer_tb.sv
+	mkdir -p $(LOGIC)
+	$(IVERILOG) -s sequencer_tb -o $@ $^
+
+test: unit rtl-test logic-smoke
+
+unit:
+	tclsh tests/run.tcl
+
+rtl-test: $(LOGIC)/sequencer_tb.vvp
+	vvp -n $< | tee $(LOGIC)/sequencer_tb.log
+	grep -qx PASS $(LOGIC)/sequencer_tb.log
+
+# the deck reaches the compiled logic as ../chain_logic.vvp
+logic-smoke: $(LOGIC)/chain_logic.vvp
+	rm -rf $(LOGIC)/smoke
+	mkdir -p $(LOGIC)/smoke
+	cd $(LOGIC)/smoke && ngspice -b $(CURDIR)/tests/logic/chain_logic_smoke.sp > smoke.log 2>&1 \
+		|| { tail -n 30 smoke.log; exit 1; }
+	grep -x "edge_errors = 0" $(LOGIC)/smoke/smoke.log
+	tclsh tests/logic/check_record.tcl $(LOGIC)/smoke/chain_record.txt

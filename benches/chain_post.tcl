@@ -1,0 +1,75 @@
+# whole-chain figures: residue fit on the ramp, its inverse applied to the sine
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts polyfit.tcl]
+source [file join $root scripts sndr.tcl]
+source [file join $root scripts samples.tcl]
+source [file join $root scripts reconstruct.tcl]
+
+set folder $::env(SIGNOFF_DIR)
+set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 7] 0]
+lassign $stimulus tramp0 tramp1 vfs amplitude fin supply power_mw
+set records [samples::read [file join $folder chain_record.txt] 5]
+
+# differential source voltage at a sampling instant
+proc source_voltage {time} {
+    global tramp0 tramp1 vfs amplitude fin
+    if {$time < $tramp0} {
+        return [expr {-$vfs}]
+    }
+    if {$time <= $tramp1} {
+        return [expr {-$vfs + 2.0 * $vfs * ($time - $tramp0) / ($tramp1 - $tramp0)}]
+    }
+    return [expr {$amplitude * sin(2.0 * acos(-1) * $fin * ($time - $tramp1))}]
+}
+
+# ramp conversions, and the first 32 of the sine once the ramp step has settled
+set ramp {}
+set sine {}
+foreach record $records {
+    lassign $record index time_ns d1 pn code
+    set time [expr {$time_ns * 1e-9}]
+    set sample [list [source_voltage $time] $d1 $pn $code]
+    if {$time > $tramp0 && $time <= $tramp1} {
+        lappend ramp $sample
+    } elseif {$time > $tramp1 + 20e-9 && [llength $sine] < 32} {
+        lappend sine $sample
+    }
+}
+
+set fit [reconstruct::fit_ramp $ramp]
+set missing [dict get $fit missing]
+if {[llength $missing] > 0} {
+    puts stderr "chain: the ramp never gave d1 and pn of: $missing"
+    exit 1
+}
+set gain [dict get $fit gain]
+if {abs($gain - 1.0) > 0.05} {
+    puts stderr "chain: fitted gain $gain is not within 5% of one"
+    exit 1
+}
+
+lassign [dict get $fit beta] beta0 beta1 beta2 beta3 beta4 beta5
+puts "beta1 = [format %.5f $beta1]"
+puts "beta3 = [format %.5f $beta3]"
+puts "beta5 = [format %.5f $beta5]"
+puts "gain = [format %.5f $gain]"
+puts "ra_peak_fraction = [format %.4f [dict get $fit peak]]"
+puts "ramp_error_lsb = [format %.4f [dict get $fit error_lsb]]"
+puts "ramp_samples = [llength $ramp]"
+puts "power_mw = [format %.4f $power_mw]"
+
+if {abs($supply - 1.8) < 1e-3} {
+    if {[llength $sine] != 32} {
+        puts stderr "chain: [llength $sine] sine conversions, expected 32"
+        exit 1
+    }
+    set output {}
+    foreach sample $sine {
+        lassign $sample vin d1 pn code
+        lappend output [reconstruct::output [dict get $fit inverse] $d1 $pn $code]
+    }
+    set spectrum [sndr::analyse $output 3]
+    puts "sndr_db = [format %.3f [dict get $spectrum sndr_db]]"
+    puts "sfdr_db = [format %.3f [dict get $spectrum sfdr_db]]"
+}

@@ -1,0 +1,2 @@
+.subckt bias vdda vssa nbias pbias vcmi vcmo
+.ends

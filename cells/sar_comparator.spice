@@ -1,0 +1,2 @@
+.subckt sar_comparator vdda vssa inp inn clk outp outn
+.ends
