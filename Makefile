@@ -7,7 +7,7 @@ LOGIC := build/logic
 RTL := $(wildcard rtl/*.sv)
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all logic test unit rtl-test logic-smoke
+.PHONY: all logic test unit rtl-test logic-smoke sim check signoff
 
 all: logic
 
@@ -38,3 +38,17 @@ logic-smoke: $(LOGIC)/chain_logic.vvp
 		|| { tail -n 30 smoke.log; exit 1; }
 	grep -x "edge_errors = 0" $(LOGIC)/smoke/smoke.log
 	tclsh tests/logic/check_record.tcl $(LOGIC)/smoke/chain_record.txt
+
+# main job: the whole chain at the typical corner
+sim: logic
+	signoff sim signoff/pipeline_adc.toml chain --corner tt
+
+# every configuration whole; the verdict is the last line of each run
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+signoff: logic
+	cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config; done
+
+check: test signoff

@@ -1,8 +1,8 @@
 whole converter at transistor level, sequencer in d_cosim, pn running
 .include $ROOT/cells/pipeline_adc.spice
 
-.param period=100n nlead=2 nramp=28 nsine=32 vfs=0.7
-.param tramp0={nlead*period} tramp1={(nlead+nramp)*period}
+.param period=100n nlead=2 nramp=20 nover=2 nsine=32 vfs=0.7 vover=0.84
+.param tramp0={nlead*period} tramp1={(nlead+nramp)*period} tsine={(nlead+nramp+nover)*period}
 .param amplitude={0.7*10**(-1/20)} fin={3/32/period}
 
 * supply and references behind 5 ohm
@@ -14,25 +14,32 @@ rrn vrefn_s vrefn 5
 vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 
-* ramp over the full scale, then a sine at -1 dBFS, each side behind 50 ohm
-vrampp rp vcm_s pwl(0 {-vfs/2} {tramp0} {-vfs/2} {tramp1} {vfs/2} {tramp1+1n} 0)
-vsinep vinp_s rp sin(0 {amplitude/2} {fin} {tramp1})
-vrampn rn vcm_s pwl(0 {vfs/2} {tramp0} {vfs/2} {tramp1} {-vfs/2} {tramp1+1n} 0)
-vsinen vinn_s rn sin(0 {-amplitude/2} {fin} {tramp1})
+* 1.05 vref below full scale, ramp over the full scale, 1.05 vref above it,
+* then a sine at -1 dBFS; each side behind 50 ohm
+vrampp rp vcm_s pwl(0 {-vover/2} {tramp0} {-vover/2} {tramp0+1n} {-vfs/2} {tramp1} {vfs/2}
++ {tramp1+1n} {vover/2} {tsine} {vover/2} {tsine+1n} 0)
+vsinep vinp_s rp sin(0 {amplitude/2} {fin} {tsine})
+vrampn rn vcm_s pwl(0 {vover/2} {tramp0} {vover/2} {tramp0+1n} {vfs/2} {tramp1} {-vfs/2}
++ {tramp1+1n} {-vover/2} {tsine} {-vover/2} {tsine+1n} 0)
+vsinen vinn_s rn sin(0 {-amplitude/2} {fin} {tsine})
 rip vinp_s vinp 50
 rin vinn_s vinn 50
 
-* 200 MHz clock with 100 ps edges, reset for the first 20 ns
-vclk clk_a 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 2.4n 5n)
+* 200 MHz master clock in the logic domain, reset for the first 20 ns
+* the clock reaches only the logic, so it is a digital source: an analog pulse would
+* put four breakpoints a cycle into the whole circuit
+vclkctl clk_ctl 0 0
+aclk clk_ctl clk_d master_clock
+.model master_clock d_osc cntl_array=[-1 1] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=180 rise_delay=1p fall_delay=1p
 vrst rst_a 0 pwl(0 0 20n 0 20.1n {vdd})
 vtest test 0 0
 
 * logic through explicit bridges
 .model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/chain_logic.vvp"]
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/chain_logic.vvp"] delay=10p
 
-abin [clk_a rst_a decision t5 t4 t3 t2 t1 t0] [clk_d rst_d dec_d t5_d t4_d t3_d t2_d t1_d t0_d] to_logic
+abin [rst_a decision t5 t4 t3 t2 t1 t0] [rst_d dec_d t5_d t4_d t3_d t2_d t1_d t0_d] to_logic
 alogic [clk_d rst_d dec_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [phi1_d phi1e_d phi2_d pn_d sample_d rst_sar_d sar_clk_d
 + up7_d up6_d up5_d up4_d up3_d up2_d up1_d up0_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d] sequencer_logic
@@ -41,6 +48,10 @@ about [phi1_d phi1e_d phi2_d pn_d sample_d rst_sar_d sar_clk_d
 + [phi1 phi1e phi2 pn sar_sample sar_rst sar_clk
 + up7 up6 up5 up4 up3 up2 up1 up0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] to_analog
 
+* latches start from a known state
+.ic v(x1.xsub_adc.q0)=0 v(x1.xsub_adc.q1)=0 v(x1.xsub_adc.q2)=0 v(x1.xsub_adc.q3)=0
++ v(x1.xsub_adc.q4)=0 v(x1.xsub_adc.q5)=0 v(x1.xsar_comparator.q)=0
+
 x1 vdda 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 pn test sar_sample sar_rst sar_clk
 + up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + t0 t1 t2 t3 t4 t5 decision decisionb pipeline_adc
@@ -48,7 +59,9 @@ x1 vdda 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 pn test sar_sample sar_rst s
 * stimulus values for the post-processing
 vpar_tramp0 par_tramp0 0 {tramp0}
 vpar_tramp1 par_tramp1 0 {tramp1}
+vpar_tsine par_tsine 0 {tsine}
 vpar_vfs par_vfs 0 {vfs}
+vpar_vover par_vover 0 {vover}
 vpar_amplitude par_amplitude 0 {amplitude}
 vpar_fin par_fin 0 {fin}
 vpar_period par_period 0 {period}
@@ -61,14 +74,17 @@ let tramp1 = @vpar_tramp1[dc]
 let period = @vpar_period[dc]
 let nsine = @vpar_nsine[dc]
 let tramp0 = @vpar_tramp0[dc]
+let tsine = @vpar_tsine[dc]
 let vfs = @vpar_vfs[dc]
+let vover = @vpar_vover[dc]
 let amplitude = @vpar_amplitude[dc]
 let fin = @vpar_fin[dc]
 
+* a conversion is recorded about 1.1 periods after its sample
 * the sine is converted at the typical corner alone, recognised by its 1.8 V supply
-let tstop = tramp1 + 2.5*period
+let tstop = tsine + period
 if abs(supply - 1.8) < 1e-3
-  let tstop = tramp1 + (nsine + 2.5)*period
+  let tstop = tsine + (nsine + 1.1)*period
 end
 
 save i(vdd) i(vrp) i(vrn) i(vcm)
@@ -78,7 +94,7 @@ let power = -(supply*i(vdd) + 1.3*i(vrp) + 0.5*i(vrn) + 0.9*i(vcm))
 let pmean = 1e30
 meas tran pmean avg power from=200n to=$&tstop
 let pmw = pmean*1e3
-echo "tramp0 tramp1 vfs amplitude fin supply power_mw" > chain_stimulus.txt
-echo "$&tramp0 $&tramp1 $&vfs $&amplitude $&fin $&supply $&pmw" >> chain_stimulus.txt
+echo "tramp0 tramp1 tsine vfs vover amplitude fin supply power_mw" > chain_stimulus.txt
+echo "$&tramp0 $&tramp1 $&tsine $&vfs $&vover $&amplitude $&fin $&supply $&pmw" >> chain_stimulus.txt
 .endc
 .end

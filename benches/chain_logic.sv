@@ -3,7 +3,10 @@
 // d_cosim maps the ports in declaration order, most significant bit first:
 // inputs  clk rst_n decision t5 .. t0
 // outputs phi1 phi1e phi2 pn sar_sample sar_rst sar_clk up7 .. up0 dn7 .. dn0
-module chain_logic (
+module chain_logic #(
+    // chosen so that a 20-sample ramp meets every d1 code with both pn signs
+    parameter logic [30:0] SEED = 31'h48db_ac25
+) (
     input  wire [8:0]  in,
     output wire [22:0] out
 );
@@ -19,7 +22,7 @@ module chain_logic (
     wire              conv_pn;
     wire [8:0]        conv_code;
 
-    sequencer core (
+    sequencer #(.SEED(SEED)) core (
         .clk        (clk),
         .rst_n      (rst_n),
         .reseed     (1'b0),

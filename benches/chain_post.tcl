@@ -7,32 +7,46 @@ source [file join $root scripts samples.tcl]
 source [file join $root scripts reconstruct.tcl]
 
 set folder $::env(SIGNOFF_DIR)
-set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 7] 0]
-lassign $stimulus tramp0 tramp1 vfs amplitude fin supply power_mw
+set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 9] 0]
+lassign $stimulus tramp0 tramp1 tsine vfs vover amplitude fin supply power_mw
 set records [samples::read [file join $folder chain_record.txt] 5]
 
 # differential source voltage at a sampling instant
 proc source_voltage {time} {
-    global tramp0 tramp1 vfs amplitude fin
+    global tramp0 tramp1 tsine vfs vover amplitude fin
     if {$time < $tramp0} {
-        return [expr {-$vfs}]
+        return [expr {-$vover}]
     }
     if {$time <= $tramp1} {
         return [expr {-$vfs + 2.0 * $vfs * ($time - $tramp0) / ($tramp1 - $tramp0)}]
     }
-    return [expr {$amplitude * sin(2.0 * acos(-1) * $fin * ($time - $tramp1))}]
+    if {$time <= $tsine} {
+        return $vover
+    }
+    return [expr {$amplitude * sin(2.0 * acos(-1) * $fin * ($time - $tsine))}]
 }
 
-# ramp conversions, and the first 32 of the sine once the ramp step has settled
+# the analog top plate opens about 0.1 ns after the logic's phi1e edge
+set aperture 0.1e-9
+
+# overrange conversions (the first, from power-up, is left out), ramp, and the
+# first 32 of the sine once its step has settled
+set over {}
 set ramp {}
 set sine {}
 foreach record $records {
     lassign $record index time_ns d1 pn code
-    set time [expr {$time_ns * 1e-9}]
+    set time [expr {$time_ns * 1e-9 + $aperture}]
     set sample [list [source_voltage $time] $d1 $pn $code]
-    if {$time > $tramp0 && $time <= $tramp1} {
+    if {$time < $tramp0} {
+        if {$index > 0} {
+            lappend over $sample
+        }
+    } elseif {$time <= $tramp1} {
         lappend ramp $sample
-    } elseif {$time > $tramp1 + 20e-9 && [llength $sine] < 32} {
+    } elseif {$time <= $tsine} {
+        lappend over $sample
+    } elseif {$time > $tsine + 20e-9 && [llength $sine] < 32} {
         lappend sine $sample
     }
 }
@@ -58,6 +72,22 @@ puts "ra_peak_fraction = [format %.4f [dict get $fit peak]]"
 puts "ramp_error_lsb = [format %.4f [dict get $fit error_lsb]]"
 puts "ramp_samples = [llength $ramp]"
 puts "power_mw = [format %.4f $power_mw]"
+
+# beyond full scale the output must sit at the end code of its sign
+if {[llength $over] < 2} {
+    puts stderr "chain: [llength $over] overrange conversions, expected at least 2"
+    exit 1
+}
+set unsaturated 0
+set full [expr {511.5 * 1.4 / 1024}]
+foreach sample $over {
+    lassign $sample vin d1 pn code
+    set output [reconstruct::output [dict get $fit inverse] $d1 $pn $code]
+    if {abs($output - ($vin > 0 ? $full : -$full)) > 1e-9} {
+        incr unsaturated
+    }
+}
+puts "overrange_unsaturated = $unsaturated"
 
 if {abs($supply - 1.8) < 1e-3} {
     if {[llength $sine] != 32} {

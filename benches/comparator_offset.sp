@@ -1,4 +1,4 @@
-sub-adc comparator offset, +5Vref/8 threshold found by bisection
+sub-adc offset of the +5Vref/8 comparator, found by bisection on the input
 .include $ROOT/cells/sub_adc.spice
 
 * supply and references
@@ -7,23 +7,23 @@ Vrefp refp_source 0 1.3
 Rrefp refp_source vrefp 5
 Vrefn refn_source 0 0.5
 Rrefn refn_source vrefn 5
-* reference decoupling held at the top level
+* reference decoupling of the top level
 Cref vrefp vrefn 20p
 
-* differential input around 0.9 V, each side behind 50 ohm
+* input around vcm, each side behind 50 ohm, set by the search
 Vinp inp_source 0 dc 1.15
 Rinp inp_source vinp 50
 Vinn inn_source 0 dc 0.65
 Rinn inn_source vinn 50
 
-* strobe falls at 1 ns with a 100 ps edge
+* strobe falls at 1 ns
 Vstrobe strobe_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 Rstrobe strobe_source strobe 50
 Vtest test 0 0
 
 Xdut vdda 0 vinp vinn vrefp vrefn strobe test t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 sub_adc
 
-* sub-DAC switch drivers and the logic input bridge
+* sub-dac switch drivers and the logic's input bridge
 Ct0 t0 0 25f
 Ct1 t1 0 25f
 Ct2 t2 0 25f
@@ -37,7 +37,7 @@ Ctb3 tb3 0 20f
 Ctb4 tb4 0 20f
 Ctb5 tb5 0 20f
 
-* holding latches start reset, so a comparator that never fires reads low
+* holding latches start low, so a comparator that never fires reads low
 .ic v(xdut.q0)=0 v(xdut.qb0)=1.7 v(xdut.q1)=0 v(xdut.qb1)=1.7
 .ic v(xdut.q2)=0 v(xdut.qb2)=1.7 v(xdut.q3)=0 v(xdut.qb3)=1.7
 .ic v(xdut.q4)=0 v(xdut.qb4)=1.7 v(xdut.q5)=0 v(xdut.qb5)=1.7
@@ -45,22 +45,23 @@ Ctb5 tb5 0 20f
 .control
 set num_threads=1
 save vdda strobe t5 xdut.clk
-let steps = 10
+
+* bisection over 500 mV +- 64 mV, 0.5 mV resolution
+let steps = 8
 let inputs = vector(steps)
 let decisions = vector(steps)
 let low = 0.436
 let high = 0.564
-let step = 0
 let level = 0
-let delay_ns = 0
+let delay_ns = -1
+let step = 0
 while const.step < const.steps
   let const.level = (const.low + const.high)/2
   let const.inputs[const.step] = const.level
   alter vinp dc = 0.9 + const.level/2
   alter vinn dc = 0.9 - const.level/2
-  tran 20p 3.5n
-  let supply = v(vdda)[0]
-  let half = supply/2
+  tran 25p 4n
+  let half = v(vdda)[0]/2
   if const.step = 0
     meas tran strobe_delay trig v(strobe) val=$&half fall=1 targ v(xdut.clk) val=$&half rise=1
     let const.delay_ns = strobe_delay*1e9
@@ -74,8 +75,12 @@ while const.step < const.steps
   end
   let const.step = const.step + 1
 end
+
 setplot const
-echo "strobe_delay_ns = $&delay_ns"
+* a clock that never rose leaves no delay and no figure
+if delay_ns > 0
+  echo "strobe_delay_ns = $&delay_ns"
+end
 setscale inputs
 wrdata decisions.txt decisions
 .endc

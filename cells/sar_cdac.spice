@@ -4,15 +4,16 @@
 + up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 topp topn
 
 * control inverters
-xis sampleb sample vdda vssa sar_inv
+xis sampleb sample vdda vssa sar_inv_x4
 xir rstb rst vdda vssa sar_inv
 
-* sampling switches, the pmos carries the 1.15 V common mode at ss_cold
+* sampling switches
+* the nmos helps only at tt and ff, because at ss_cold the 1.14 V common mode leaves it off
 xsnp inp sample topp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* about 400 ohm, small beside the 3.5 kohm amplifier load
-xspp inp sampleb topp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* the pmos has 0.2 V of overdrive at ss_cold, so 40 um for about 800 ohm beside the 3.2 kohm load
+xspp inp sampleb topp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xsnn inn sample topn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xspn inn sampleb topn vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xspn inn sampleb topn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * top-plate short before tracking
 xrn topp rst topn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -86,9 +87,10 @@ xp bottom to_p_b vrefp vdda sky130_fd_pr__pfet_01v8 w={max(0.42,4*wscale)} l=0.1
 * vrefn is 0.5 V, so the nmos has full drive at half the width
 xn bottom to_n vrefn vssa sky130_fd_pr__nfet_01v8 w={max(0.42,2*wscale)} l=0.15
 + as={0.29*max(0.42,2*wscale)} ad={0.29*max(0.42,2*wscale)} ps={2*max(0.42,2*wscale)+0.58} pd={2*max(0.42,2*wscale)+0.58}
-* vcm gate is weakest at mid-rail, so both devices are doubled
-xcn bottom to_cm vcm vssa sky130_fd_pr__nfet_01v8 w={max(0.42,4*wscale)} l=0.15
-+ as={0.29*max(0.42,4*wscale)} ad={0.29*max(0.42,4*wscale)} ps={2*max(0.42,4*wscale)+0.58} pd={2*max(0.42,4*wscale)+0.58}
+* at ss_cold and 1.71 V the pmos is off at vcm and the nmos has 0.16 V of overdrive,
+* so the nmos alone must hold the bottom plate against supply ripple: 400 ohm at wscale 1
+xcn bottom to_cm vcm vssa sky130_fd_pr__nfet_01v8 w={max(0.42,8*wscale)} l=0.15
++ as={0.29*max(0.42,8*wscale)} ad={0.29*max(0.42,8*wscale)} ps={2*max(0.42,8*wscale)+0.58} pd={2*max(0.42,8*wscale)+0.58}
 xcp bottom to_cm_b vcm vdda sky130_fd_pr__pfet_01v8 w={max(0.42,8*wscale)} l=0.15
 + as={0.29*max(0.42,8*wscale)} ad={0.29*max(0.42,8*wscale)} ps={2*max(0.42,8*wscale)+0.58} pd={2*max(0.42,8*wscale)+0.58}
 * bottom-plate wiring
@@ -98,6 +100,12 @@ cwb bottom vssa 4f
 .subckt sar_inv y a vdda vssa
 xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
+.ends
+
+* drives the 80 um of sampling pmos gates
+.subckt sar_inv_x4 y a vdda vssa
+xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends
 
 .subckt sar_nor y a b vdda vssa

@@ -1,7 +1,7 @@
 source [file join $root scripts samples.tcl]
 
 proc write_table {name text} {
-    set folder [file join /tmp samples_test_[pid]]
+    set folder [file join /tmp samples_test]
     file mkdir $folder
     set path [file join $folder $name]
     set channel [open $path w]

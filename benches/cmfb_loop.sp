@@ -1,0 +1,54 @@
+residue amplifier common-mode feedback loop gain, loop broken at the sense node
+
+vdd vdda 0 {vdd}
+
+* references behind 5 ohm
+vrefp vrefp_s 0 1.3
+rrefp vrefp_s vrefp 5
+vrefn vrefn_s 0 0.5
+rrefn vrefn_s vrefn 5
+vcm vcm_s 0 0.9
+rcm vcm_s vcm 5
+
+xbias vdda 0 nbias pbias vcmi vcmo bias
+* top-level decoupling of vcmi
+cdec vcmi 0 10p
+
+* inputs at vcmi through 50 ohm
+rinp vcmi inp 50
+rinn vcmi inn 50
+
+xdut vdda 0 inp inn outp outn nbias vcmo residue_amp
+
+* SAR array tracking: sample high, reset and all switch controls low
+vsample sample_s 0 {vdd}
+rsample sample_s sample 50
+xsar vdda 0 outp outn vrefp vrefn vcm sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topp topn sar_cdac
+
+* The sense node drives only the gate of the cmfb amplifier, so forcing it
+* through 1 F opens the loop for ac and leaves the operating point alone.
+* The return is the output common mode; the 100 kOhm sense resistors then
+* load it by about 3%.
+cbreak xdut.cms inject 1
+vinject inject 0 dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let sink = (@m.xdut.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsn.msky130_fd_pr__nfet_01v8[id]) / 2
+let source = (abs(@m.xdut.xip.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xin.msky130_fd_pr__pfet_01v8[id])) / 2
+let injector_ua = (source - sink) * 1e6
+let output_cm = (v(outp) + v(outn)) / 2
+echo "injector_ua = $&injector_ua"
+echo "output_cm_v = $&output_cm"
+
+save v(outp) v(outn) v(xdut.cms)
+ac dec 20 1k 1g
+let loop = -(v(outp) + v(outn)) / 2 / v(xdut.cms)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+wrdata cmfb_loop.txt loop_db loop_deg
+.endc
+.end

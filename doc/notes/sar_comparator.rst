@@ -1,0 +1,70 @@
+SAR comparator
+==============
+
+The SAR comparator is a StrongARM latch with an NMOS input pair, followed by
+a NOR latch that holds its decision while the StrongARM is reset. The clock
+from the logic drives two inverters, which drive the tail switch and the four
+reset devices. The StrongARM outputs drive inverters of equal load, so the
+held state does not load one side more than the other. Two inverters drive
+outp and outn.
+
+Ports
+-----
+
+============  =========  ====================================================
+port          direction  function
+============  =========  ====================================================
+vdda, vssa    supply     1.8 V analog supply
+inp, inn      input      SAR array top plates, common mode 1.0 to 1.3 V
+clk           input      evaluate while high, reset while low
+outp          output     high when inp is above inn, held while clk is low
+outn          output     complement of outp
+============  =========  ====================================================
+
+Sizing
+------
+
+The input pair is 8 x 0.5 um and the latch devices are 2 x 0.3 um, for an
+offset sigma of about 3 mV. The tail switch is 2 x 0.3 um. It limits the
+current, so the pair integrates longer at a lower overdrive and its gain over
+the latch offset rises. Each reset device is 1 um wide, enough to restore
+every node in the 2.5 ns low phase.
+
+Results
+-------
+
+The sar_decision testbench feeds two comparators from 1.2 pF MIM top plates
+behind 1 kOhm, at 1.15 V common mode, one with +1.5 mV and one with -1.5 mV.
+Each holding latch starts with the opposite decision, so the figure includes
+the latch flipping. The clock has 100 ps edges behind 50 ohm and each output
+is loaded by 10 fF. The figure is the later of the two delays from the clock
+(50%) to the rising output (50%). It is printed only when both decisions hold
+from 2 ns after the first edge through a reset and a second evaluation.
+Figures are from the schematic.
+
+========  ===========
+corner    decision ns
+========  ===========
+tt        0.659
+ss_hot    0.873
+ss_cold   0.785
+ff_cold   0.490
+========  ===========
+
+At 1.0 V common mode the decision takes 0.94 ns at ss_hot, the slowest case
+found, and at 1.3 V it takes 0.86 ns. A bisection on the input over 30
+mismatch samples at tt gives an offset sigma of 3.1 mV and a mean of 0.5 mV.
+This run is outside the signoff benches. Kickback moves the top plates by up
+to 12 mV in common mode and under 1 mV differentially, and the charge returns
+at reset. Clocked at 200 MHz without pause, one comparator draws 70 uW at tt.
+Its noise has not been estimated.
+
+Design failures
+---------------
+
+The first sizing (input pair 8 x 0.2 um, latch at minimum length, tail switch
+6 x 0.15 um) decided in 0.52 ns at ss_cold, but gave an offset sigma of 8.3 mV
+in 12 samples. With the wide tail the pair reached a large overdrive at once,
+so its gain was low and the latch offset came through. The longer input
+devices, the 0.3 um latch and the narrow tail brought the sigma to 3.1 mV at
+a decision time of 0.78 ns at ss_cold.
