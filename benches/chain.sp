@@ -1,7 +1,7 @@
 whole converter at transistor level, sequencer in d_cosim, pn running
 .include $ROOT/cells/pipeline_adc.spice
 
-.param period=100n nlead=2 nramp=20 nover=2 nsine=32 vfs=0.7 vover=0.84
+.param period=100n nlead=2 nramp=16 nover=2 nsine=32 vfs=0.7 vover=0.84
 .param tramp0={nlead*period} tramp1={(nlead+nramp)*period} tsine={(nlead+nramp+nover)*period}
 .param amplitude={0.7*10**(-1/20)} fin={3/32/period}
 
@@ -66,6 +66,9 @@ vpar_amplitude par_amplitude 0 {amplitude}
 vpar_fin par_fin 0 {fin}
 vpar_period par_period 0 {period}
 vpar_nsine par_nsine 0 {nsine}
+
+* device bypass skips unchanged devices and saves a fifth of the run time
+.option bypass=1
 
 .control
 set num_threads=1

@@ -4,8 +4,8 @@
 // inputs  clk rst_n decision t5 .. t0
 // outputs phi1 phi1e phi2 pn sar_sample sar_rst sar_clk up7 .. up0 dn7 .. dn0
 module chain_logic #(
-    // chosen so that a 20-sample ramp meets every d1 code with both pn signs
-    parameter logic [30:0] SEED = 31'h48db_ac25
+    // chosen so that a 16-sample ramp meets every d1 code with both pn signs
+    parameter logic [30:0] SEED = 31'h1a4d_5748
 ) (
     input  wire [8:0]  in,
     output wire [22:0] out

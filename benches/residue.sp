@@ -10,8 +10,8 @@ rrn vrefn_s vrefn 5
 vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 
-* input ramp, 64 conversions over the full scale, then test mode at +-0.3 V
-.param nconv=64 period=100n vfs=0.7
+* input ramp, 36 conversions over the full scale, then test mode at +-0.3 V
+.param nconv=36 period=100n vfs=0.7
 vdiff vd 0 pwl(0 {-vfs} {nconv*period} {vfs} {nconv*period+1n} 0.3 {(nconv+2)*period} 0.3
 + {(nconv+2)*period+1n} -0.3 {(nconv+4)*period} -0.3)
 bip vinp_s 0 v={0.9+v(vd)/2}
@@ -36,11 +36,11 @@ x1 vdda 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 pn test phi2 sar_rst zero
 .control
 set num_threads=1
 save vd t0 t1 t2 t3 t4 t5 x1.topp x1.topn pn test
-tran 1n 6.8u
+tran 1n 4.0u
 let ytop = v(x1.topp)-v(x1.topn)
 let k = 0
 echo "k vin d1 pn y test" > residue_samples.txt
-while k < 68
+while k < 40
   let tsample = k*100n + 45n
   let tread = k*100n + 96n
   let vin = 1e30

@@ -41,7 +41,7 @@ if {[llength $lines] < 11} {
 }
 
 # the first frame starts on the third clock edge after the reset, at 32.6 ns
-set pn_bits [reference_pn 0x48dbac25 [expr {[llength $lines] + 1}]]
+set pn_bits [reference_pn 0x1a4d5748 [expr {[llength $lines] + 1}]]
 set n 0
 foreach line $lines {
     if {[llength $line] != 5 || ![string is integer -strict [lindex $line 0]]
