@@ -25,12 +25,10 @@ vsinen vinn_s rn sin(0 {-amplitude/2} {fin} {tsine})
 rip vinp_s vinp 50
 rin vinn_s vinn 50
 
-* 200 MHz master clock in the logic domain, reset for the first 20 ns
-* the clock reaches only the logic, so it is a digital source: an analog pulse would
-* put four breakpoints a cycle into the whole circuit
-vclkctl clk_ctl 0 0
-aclk clk_ctl clk_d master_clock
-.model master_clock d_osc cntl_array=[-1 1] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=180 rise_delay=1p fall_delay=1p
+* 200 MHz master clock with 100 ps edges, reset for the first 20 ns
+* the clock stays an analog source: a digital oscillator lets the logic run ahead of a
+* rejected analog step, which d_cosim cannot take back
+vclk clk_a 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 2.4n 5n)
 vrst rst_a 0 pwl(0 0 20n 0 20.1n {vdd})
 vtest test 0 0
 
@@ -39,7 +37,7 @@ vtest test 0 0
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/chain_logic.vvp"] delay=10p
 
-abin [rst_a decision t5 t4 t3 t2 t1 t0] [rst_d dec_d t5_d t4_d t3_d t2_d t1_d t0_d] to_logic
+abin [clk_a rst_a decision t5 t4 t3 t2 t1 t0] [clk_d rst_d dec_d t5_d t4_d t3_d t2_d t1_d t0_d] to_logic
 alogic [clk_d rst_d dec_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [phi1_d phi1e_d phi2_d pn_d sample_d rst_sar_d sar_clk_d
 + up7_d up6_d up5_d up4_d up3_d up2_d up1_d up0_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d] sequencer_logic

@@ -26,8 +26,8 @@ proc source_voltage {time} {
     return [expr {$amplitude * sin(2.0 * acos(-1) * $fin * ($time - $tsine))}]
 }
 
-# the analog top plate opens about 0.1 ns after the logic's phi1e edge
-set aperture 0.1e-9
+# the sub-dac top plate opens about 0.15 ns after the logic's phi1e edge
+set aperture 0.15e-9
 
 # overrange conversions (the first, from power-up, is left out), ramp, and the
 # first 32 of the sine once its step has settled

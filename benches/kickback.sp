@@ -25,12 +25,14 @@ bin vinn_s 0 v={0.9-v(vd)/2}
 rip vinp_s vinp 50
 rin vinn_s vinn 50
 
-* phases; the sub-adc strobe is phi1e, or held high so the comparators never fire
+* phases; the sub-adc strobe is phi1e, or held high so the comparators never fire.
+* phi1 is held to 60 ns so that the kick on the bottom plates has died away when
+* the top plates are read, and what remains is charge taken before they opened
 .param strobe_on=1
-vp1 phi1 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 47.4n {period})
+vp1 phi1 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 59.9n {period})
 vp1e phi1e 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 44.9n {period})
 vstb strobe 0 pulse({vdd} {vdd*(1-strobe_on)} 44.95n 0.1n 0.1n 54.9n {period})
-vp2 phi2 0 pulse(0 {vdd} 49.95n 0.1n 0.1n 44.9n {period})
+vp2 phi2 0 pulse(0 {vdd} 62.45n 0.1n 0.1n 32.4n {period})
 vpn pn 0 0
 vts test 0 0
 
@@ -44,22 +46,22 @@ con outn 0 1.6p
 .control
 set num_threads=1
 save resp resn vd
-tran 1n 1.25u
+tran 1n 1.27u
 let top = v(resp)-v(resn)
 let k = 1
 while k < 13
-  let tread = k*100n + 47.3n
+  let tread = k*100n + 59.8n
   meas tran on_$&k find top at=$&tread
   let k = k + 1
 end
 alterparam strobe_on=0
 reset
-tran 1n 1.25u
+tran 1n 1.27u
 let top = v(resp)-v(resn)
 let worst = 0
 let k = 1
 while k < 13
-  let tread = k*100n + 47.3n
+  let tread = k*100n + 59.8n
   meas tran off find top at=$&tread
   let difference = abs(tran1.on_$&k - off)
   if difference > worst

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan in Architecture of the pipelined ADC was reviewed before any design
+work, and a second set of cases was raised against the plan and the
+Specification afterwards. Each finding below gives the failing case, its
+severity, the fix or the reason there is none, and the testbench or run that
+covers it. Figures name the run that made them; all are from the schematic.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At vin = +0.8 V with d1 = 3 and pn = +1 the residue is 0.25 V, 0.93 V
+       at the SAR input against its ±0.8 V range, and clipped samples bias
+       the calibration.
+     - blocks chain_ramp_error and residue_inverse_error
+     - Full scale is ±7/8 Vref (±0.7 V), so every sub-range keeps the
+       residue within ±0.17 V. The output saturates beyond full scale.
+       Samples with the SAR code at either end are left out of the
+       calibration averages (calibration logic, not built yet).
+     - chain prints the largest residue as a fraction of the SAR range on
+       its ramp (row sar_overrange_margin) and converts two samples at
+       ±1.05 Vref on either side of the ramp (row overrange_saturation).
+       The 0 dBFS model record comes with the model.
+   * - R2
+     - A constant-gm bias moves gm/Id of the pair by 2x over the corners, so
+       the full-steering output falls below 1.1 V at ss_cold, the input
+       devices reach triode at ss_hot and a sink-only CMFB has no gain there.
+     - blocks residue_inverse_error at ss_cold
+     - The amplifier is sized at ss_cold for range (I_tail R_L of at least
+       1.1 V at every corner, gm/Id at most 9 at ss_cold), with a CMFB whose
+       PMOS injectors source and whose NMOS sinks let it pull down.
+     - ra_gain prints gm_id and itail_rl_v, cmfb_loop prints injector_ua and
+       output_cm_v at every corner; residue runs at ss_cold and ff_cold.
+   * - R3
+     - With s = r/(Vref/4) the a3 and a5 loops take 9e7 and 8e9 samples, so
+       a model record sized from the a1 loop fails model_sndr.
+     - blocks model_sndr
+     - s = 16 r with one step mu, e_5 eight integer bits wider, model record
+       of 5e7 samples with SNDR withheld unless a3 has settled.
+     - Comes with the model and the calibration logic (pending).
+   * - R4
+     - The SNDR budget left out the 9-bit SAR quantisation, the full PN-unit
+       mismatch and the previous residue left on the SAR top plates.
+     - costs margin
+     - Budget redone at 541 uV rms (58.2 dB). The SAR top plates are shorted
+       and the bottom plates reset to vcm in cycle 9, before tracking.
+     - ra_memory (row residue_memory) alternates the residue between ±full
+       scale and compares it with a steady one. The model part comes with
+       the model.
+   * - R5
+     - An offset after the amplifier's nonlinearity leaves 3 a3 o Dres^2,
+       which no odd coefficient removes.
+     - costs margin
+     - Offset register o subtracted from Dres before the polynomial.
+     - Comes with the calibration logic (pending).
+   * - R6
+     - Test-mode a1 converges to the chord at ±Vref/16 and is quantised to
+       two residue levels, 1.9 to 2.4% from 1/beta1.
+     - costs margin on test_mode_a1
+     - Error budgeted at 2.5% of the 3% limit.
+     - Comes with the model and the calibration logic (pending).
+   * - R7
+     - Rows can pass with the circuit dead: a comparator that never toggles,
+       a constant chain output, a start-up branch that never turns off, a
+       frozen test-mode loop.
+     - blocks honest sign-off of four rows
+     - comparator_offset prints only when both decisions were seen; chain
+       prints nothing unless the fitted gain is within 5% of one and every
+       d1 code occurred with both pn signs; bias_startup judges the design
+       current with the start-up branch under 1%; test mode restarts a1 at
+       0.5 with mu = 1.
+     - The benches hold these guards. The planted faults that prove them
+       are pending.
+   * - R8
+     - Strobing the comparators on the edge that opens the top-plate switch
+       lets 0.2 to 2 fC of kickback, which depends on d1, into the sample.
+     - costs margin, can block chain_ramp_error at ff_cold
+     - The sub-ADC delays its strobe 0.3 to 0.6 ns after phi1e with an
+       inverter chain (row sub_adc_strobe_delay).
+     - kickback compares the sampled top-plate voltage with strobes on and
+       off, 5 mV either side of each threshold (row kickback).
+   * - R9
+     - A corner of 128 chain conversions could take over an hour and hit the
+       30-minute run limit.
+     - blocks the chain rows by time-out
+     - The chain converts 2 overrange, 16 ramp and 2 overrange samples at
+       every corner and 32 sine samples at tt alone, with a digital master
+       clock and device bypass to save time points. Longer records are left
+       to the model.
+     - The CPU time of each testbench is recorded from signoff's logs.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Dropping samples with a clipped SAR code selects them by pn sign near
+       full scale, so overload moves the coefficients (a5 by about 0.1 within
+       a few million samples at 1% overload).
+     - blocks model_sndr under overload
+     - The calibration averages leave out every sample with d1 = ±3,
+       whatever its SAR code, so the selection does not depend on pn.
+     - Rule for the calibration logic, not built yet; an overdriven sine goes
+       into its bench (pending).
+   * - 2
+     - With the update moving against e_0, the offset register diverges for
+       a compressive amplifier (a3 > 0), with a time constant of about 6e7
+       samples.
+     - blocks linearity of real parts
+     - o moves with the average of e_0 while a3 is positive, and is held
+       otherwise and in test mode.
+     - Rule for the calibration logic, not built yet; a model case with
+       21 mV of SAR offset that must converge (pending).
+   * - 3
+     - Stray capacitance on the SAR top plates shrinks its range to
+       Vref C/(C + Cstray) and shifts test-mode a1.
+     - blocks test_mode_a1 and overrange margin
+     - The range is measured from sar_cdac with its strays at every corner,
+       and beta1 is fitted against Dres in units of that range, so 1/beta1
+       refers to Dres.
+     - sar_range (row sar_range).
+   * - 4
+     - Test mode shorted only the sub-DAC input; the sub-ADC still saw the
+       external input, so d1 was 1 or 2 and every residue clipped.
+     - blocks test_mode_a1 on real parts
+     - The sub-ADC has a test port that forces its outputs to the d1 = 0
+       code.
+     - residue converts four samples with test high and ±0.3 V at the input
+       (row test_mode_d1).
