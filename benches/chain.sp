@@ -33,7 +33,9 @@ vrst rst_a 0 pwl(0 0 20n 0 20.1n {vdd})
 vtest test 0 0
 
 * logic through explicit bridges
-.model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
+* one threshold, so that no input passes through the unknown state, which Verilog
+* would count as a second edge
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/chain_logic.vvp"] delay=10p
 
@@ -65,8 +67,9 @@ vpar_fin par_fin 0 {fin}
 vpar_period par_period 0 {period}
 vpar_nsine par_nsine 0 {nsine}
 
-* device bypass skips unchanged devices and saves a fifth of the run time
-.option bypass=1
+* device bypass and absolute tolerances of 10 uV, 100 pA and 0.1 fC take a third
+* off the run time; the SAR codes move by at most one step against the defaults
+.option bypass=1 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
 .control
 set num_threads=1

@@ -34,6 +34,7 @@ set aperture 0.15e-9
 set over {}
 set ramp {}
 set sine {}
+set sine_times {}
 foreach record $records {
     lassign $record index time_ns d1 pn code
     set time [expr {$time_ns * 1e-9 + $aperture}]
@@ -48,6 +49,7 @@ foreach record $records {
         lappend over $sample
     } elseif {$time > $tsine + 20e-9 && [llength $sine] < 32} {
         lappend sine $sample
+        lappend sine_times $time
     }
 }
 
@@ -93,6 +95,15 @@ if {abs($supply - 1.8) < 1e-3} {
     if {[llength $sine] != 32} {
         puts stderr "chain: [llength $sine] sine conversions, expected 32"
         exit 1
+    }
+
+    # the spectrum assumes samples exactly one period apart
+    for {set i 1} {$i < 32} {incr i} {
+        set step [expr {[lindex $sine_times $i] - [lindex $sine_times [expr {$i - 1}]]}]
+        if {abs($step - 100e-9) > 0.05e-9} {
+            puts stderr "chain: sine samples $i and [expr {$i - 1}] are [expr {$step * 1e9}] ns apart"
+            exit 1
+        }
     }
     set output {}
     foreach sample $sine {
