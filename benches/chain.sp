@@ -1,9 +1,13 @@
 whole converter at transistor level, sequencer in d_cosim, pn running
 .include $ROOT/cells/pipeline_adc.spice
 
-.param period=100n nlead=2 nramp=16 nover=2 nsine=32 vfs=0.7 vover=0.84
-.param tramp0={nlead*period} tramp1={(nlead+nramp)*period} tsine={(nlead+nramp+nover)*period}
+.param period=100n nlead=2 nramp=16 nsine=32 vfs=0.7 vover=0.84
+.param tramp0={nlead*period} tramp1={(nlead+nramp)*period} tsine={tramp1}
 .param amplitude={0.7*10**(-1/20)} fin={3/32/period}
+
+* the sine runs at the typical corner alone, recognised by its 1.8 V supply
+.param typical={abs(vdd-1.8) < 1e-3 ? 1 : 0}
+.param tover={tsine + typical*nsine*period}
 
 * supply and references behind 5 ohm
 vdd vdda 0 {vdd}
@@ -14,14 +18,18 @@ rrn vrefn_s vrefn 5
 vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 
-* 1.05 vref below full scale, ramp over the full scale, 1.05 vref above it,
-* then a sine at -1 dBFS; each side behind 50 ohm
-vrampp rp vcm_s pwl(0 {-vover/2} {tramp0} {-vover/2} {tramp0+1n} {-vfs/2} {tramp1} {vfs/2}
-+ {tramp1+1n} {vover/2} {tsine} {vover/2} {tsine+1n} 0)
-vsinep vinp_s rp sin(0 {amplitude/2} {fin} {tsine})
-vrampn rn vcm_s pwl(0 {vover/2} {tramp0} {vover/2} {tramp0+1n} {vfs/2} {tramp1} {-vfs/2}
-+ {tramp1+1n} {-vover/2} {tsine} {-vover/2} {tsine+1n} 0)
-vsinen vinn_s rn sin(0 {-amplitude/2} {fin} {tsine})
+* ramp over the full scale, a sine at -1 dBFS (three whole cycles), then one
+* conversion at +1.05 vref and one at -1.05 vref; each side behind 50 ohm.
+* the overrange conversions come last because the cmfb takes about two
+* conversions to recover from them
+vrampp rp vcm_s pwl(0 {-vfs/2} {tramp0} {-vfs/2} {tramp1} {vfs/2} {tramp1+1n} 0)
+vrampn rn vcm_s pwl(0 {vfs/2} {tramp0} {vfs/2} {tramp1} {-vfs/2} {tramp1+1n} 0)
+voverp op rp pwl(0 0 {tover} 0 {tover+1n} {vover/2} {tover+period} {vover/2}
++ {tover+period+1n} {-vover/2} {tover+2*period} {-vover/2} {tover+2*period+1n} 0)
+vovern on rn pwl(0 0 {tover} 0 {tover+1n} {-vover/2} {tover+period} {-vover/2}
++ {tover+period+1n} {vover/2} {tover+2*period} {vover/2} {tover+2*period+1n} 0)
+bsinep vinp_s op v={time >= tsine && time < tover ? amplitude/2*sin(2*pi*fin*(time-tsine)) : 0}
+bsinen vinn_s on v={time >= tsine && time < tover ? -amplitude/2*sin(2*pi*fin*(time-tsine)) : 0}
 rip vinp_s vinp 50
 rin vinn_s vinn 50
 
@@ -60,6 +68,7 @@ x1 vdda 0 vinp vinn vrefp vrefn vcm phi1 phi1e phi2 pn test sar_sample sar_rst s
 vpar_tramp0 par_tramp0 0 {tramp0}
 vpar_tramp1 par_tramp1 0 {tramp1}
 vpar_tsine par_tsine 0 {tsine}
+vpar_tover par_tover 0 {tover}
 vpar_vfs par_vfs 0 {vfs}
 vpar_vover par_vover 0 {vover}
 vpar_amplitude par_amplitude 0 {amplitude}
@@ -79,17 +88,14 @@ let period = @vpar_period[dc]
 let nsine = @vpar_nsine[dc]
 let tramp0 = @vpar_tramp0[dc]
 let tsine = @vpar_tsine[dc]
+let tover = @vpar_tover[dc]
 let vfs = @vpar_vfs[dc]
 let vover = @vpar_vover[dc]
 let amplitude = @vpar_amplitude[dc]
 let fin = @vpar_fin[dc]
 
 * a conversion is recorded about 1.1 periods after its sample
-* the sine is converted at the typical corner alone, recognised by its 1.8 V supply
-let tstop = tsine + period
-if abs(supply - 1.8) < 1e-3
-  let tstop = tsine + (nsine + 1.1)*period
-end
+let tstop = tover + 3*period
 
 save i(vdd) i(vrp) i(vrn) i(vcm)
 tran 1n $&tstop
@@ -98,7 +104,7 @@ let power = -(supply*i(vdd) + 1.3*i(vrp) + 0.5*i(vrn) + 0.9*i(vcm))
 let pmean = 1e30
 meas tran pmean avg power from=200n to=$&tstop
 let pmw = pmean*1e3
-echo "tramp0 tramp1 tsine vfs vover amplitude fin supply power_mw" > chain_stimulus.txt
-echo "$&tramp0 $&tramp1 $&tsine $&vfs $&vover $&amplitude $&fin $&supply $&pmw" >> chain_stimulus.txt
+echo "tramp0 tramp1 tsine tover vfs vover amplitude fin supply power_mw" > chain_stimulus.txt
+echo "$&tramp0 $&tramp1 $&tsine $&tover $&vfs $&vover $&amplitude $&fin $&supply $&pmw" >> chain_stimulus.txt
 .endc
 .end

@@ -7,30 +7,32 @@ source [file join $root scripts samples.tcl]
 source [file join $root scripts reconstruct.tcl]
 
 set folder $::env(SIGNOFF_DIR)
-set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 9] 0]
-lassign $stimulus tramp0 tramp1 tsine vfs vover amplitude fin supply power_mw
+set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 10] 0]
+lassign $stimulus tramp0 tramp1 tsine tover vfs vover amplitude fin supply power_mw
 set records [samples::read [file join $folder chain_record.txt] 5]
 
 # differential source voltage at a sampling instant
 proc source_voltage {time} {
-    global tramp0 tramp1 tsine vfs vover amplitude fin
+    global tramp0 tramp1 tsine tover vfs vover amplitude fin
     if {$time < $tramp0} {
-        return [expr {-$vover}]
+        return [expr {-$vfs}]
     }
     if {$time <= $tramp1} {
         return [expr {-$vfs + 2.0 * $vfs * ($time - $tramp0) / ($tramp1 - $tramp0)}]
     }
-    if {$time <= $tsine} {
+    if {$time < $tover} {
+        return [expr {$amplitude * sin(2.0 * acos(-1) * $fin * ($time - $tsine))}]
+    }
+    if {$time < $tover + 100e-9} {
         return $vover
     }
-    return [expr {$amplitude * sin(2.0 * acos(-1) * $fin * ($time - $tsine))}]
+    return [expr {-$vover}]
 }
 
 # the sub-dac top plate opens about 0.15 ns after the logic's phi1e edge
 set aperture 0.15e-9
 
-# overrange conversions (the first, from power-up, is left out), ramp, and the
-# first 32 of the sine once its step has settled
+# lead-in conversions are left out; then ramp, sine and overrange
 set over {}
 set ramp {}
 set sine {}
@@ -40,16 +42,16 @@ foreach record $records {
     set time [expr {$time_ns * 1e-9 + $aperture}]
     set sample [list [source_voltage $time] $d1 $pn $code]
     if {$time < $tramp0} {
-        if {$index > 0} {
-            lappend over $sample
-        }
+        continue
     } elseif {$time <= $tramp1} {
         lappend ramp $sample
-    } elseif {$time <= $tsine} {
+    } elseif {$time < $tover} {
+        if {[llength $sine] < 32} {
+            lappend sine $sample
+            lappend sine_times $time
+        }
+    } else {
         lappend over $sample
-    } elseif {$time > $tsine + 20e-9 && [llength $sine] < 32} {
-        lappend sine $sample
-        lappend sine_times $time
     }
 }
 

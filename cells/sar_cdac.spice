@@ -7,94 +7,154 @@
 xis sampleb sample vdda vssa sar_inv_x4
 xir rstb rst vdda vssa sar_inv
 
-* sampling switches
-* the nmos helps only at tt and ff, because at ss_cold the 1.14 V common mode leaves it off
-xsnp inp sample topp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* the pmos has 0.2 V of overdrive at ss_cold, so 40 um for about 800 ohm beside the 3.2 kohm load
-xspp inp sampleb topp vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xsnn inn sample topn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xspn inn sampleb topn vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* sampling switches, bootstrapped
+xsp topp inp sample sampleb vdda vssa sar_sample_switch
+xsn topn inn sample sampleb vdda vssa sar_sample_switch
 
 * top-plate short before tracking
 xrn topp rst topn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 5 ns of cycle 9 is many time constants of 0.6 pF through about 600 ohm
-xrp topp rstb topn vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* the top plates sit near 1.15 V, where only the pmos conducts at ss_cold:
+* about 1.6 kohm there keeps the 0.6 pF short near 1 ns
+xrp topp rstb topn vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
-* binary groups, both sides switched
-xg7 bp7 bn7 vrefp vrefn vcm up7 dn7 vdda vssa sar_group wscale=1
-xg6 bp6 bn6 vrefp vrefn vcm up6 dn6 vdda vssa sar_group wscale=0.5
-xg5 bp5 bn5 vrefp vrefn vcm up5 dn5 vdda vssa sar_group wscale=0.25
-xg4 bp4 bn4 vrefp vrefn vcm up4 dn4 vdda vssa sar_group wscale=0.125
-xg3 bp3 bn3 vrefp vrefn vcm up3 dn3 vdda vssa sar_group wscale=0.1
-xg2 bp2 bn2 vrefp vrefn vcm up2 dn2 vdda vssa sar_group wscale=0.1
-xg1 bp1 bn1 vrefp vrefn vcm up1 dn1 vdda vssa sar_group wscale=0.1
+* binary groups 7 to 2, each side split into a half resting at vrefp and a
+* half resting at vrefn, which together hold the charge of the group at vcm
+xg7 bp7a bp7b bn7a bn7b vrefp vrefn up7 dn7 vdda vssa sar_group wscale=0.75
+xg6 bp6a bp6b bn6a bn6b vrefp vrefn up6 dn6 vdda vssa sar_group wscale=0.375
+xg5 bp5a bp5b bn5a bn5b vrefp vrefn up5 dn5 vdda vssa sar_group wscale=0.1875
+xg4 bp4a bp4b bn4a bn4b vrefp vrefn up4 dn4 vdda vssa sar_group wscale=0.1
+xg3 bp3a bp3b bn3a bn3b vrefp vrefn up3 dn3 vdda vssa sar_group wscale=0.1
+xg2 bp2a bp2b bn2a bn2b vrefp vrefn up2 dn2 vdda vssa sar_group wscale=0.1
 
-* half step: one unit switched on the p side only
-xg0 bp0 bn0 vrefp vrefn vcm up0 dn0 vdda vssa sar_group_half
+* group 1: one unit a side, both resting at vrefp
+xg1 bp1 bn1 vrefp vrefn up1 dn1 vdda vssa sar_group_one
+
+* half step: one unit switched on the p side only, from vcm
+xg0 bp0 vrefp vrefn vcm up0 dn0 rst vdda vssa sar_group_half
 
 * unit arrays, 128 a side
-xc7p topp bp7 sar_cap64
-xc7n topn bn7 sar_cap64
-xc6p topp bp6 sar_cap32
-xc6n topn bn6 sar_cap32
-xc5p topp bp5 sar_cap16
-xc5n topn bn5 sar_cap16
-xc4p topp bp4 sar_cap8
-xc4n topn bn4 sar_cap8
-xc3p topp bp3 sar_cap4
-xc3n topn bn3 sar_cap4
-xc2p topp bp2 sar_cap2
-xc2n topn bn2 sar_cap2
+xc7pa topp bp7a sar_cap32
+xc7pb topp bp7b sar_cap32
+xc7na topn bn7a sar_cap32
+xc7nb topn bn7b sar_cap32
+xc6pa topp bp6a sar_cap16
+xc6pb topp bp6b sar_cap16
+xc6na topn bn6a sar_cap16
+xc6nb topn bn6b sar_cap16
+xc5pa topp bp5a sar_cap8
+xc5pb topp bp5b sar_cap8
+xc5na topn bn5a sar_cap8
+xc5nb topn bn5b sar_cap8
+xc4pa topp bp4a sar_cap4
+xc4pb topp bp4b sar_cap4
+xc4na topn bn4a sar_cap4
+xc4nb topn bn4b sar_cap4
+xc3pa topp bp3a sar_cap2
+xc3pb topp bp3b sar_cap2
+xc3na topn bn3a sar_cap2
+xc3nb topn bn3b sar_cap2
+xc2pa topp bp2a sar_cap1
+xc2pb topp bp2b sar_cap1
+xc2na topn bn2a sar_cap1
+xc2nb topn bn2b sar_cap1
 xc1p topp bp1 sar_cap1
 xc1n topn bn1 sar_cap1
 xc0p topp bp0 sar_cap1
-xc0n topn bn0 sar_cap1
+* the n unit of the half step never switches
+xc0n topn vcm sar_cap1
 
 * top-plate wiring over the array
 cwtp topp vssa 60f
 cwtn topn vssa 60f
 .ends
 
-.subckt sar_group bp bn vrefp vrefn vcm up dn vdda vssa wscale=1
+* up: p side to vrefp and n side to vrefn; dn: the reverse
+.subckt sar_group bpa bpb bna bnb vrefp vrefn up dn vdda vssa wscale=1
 xiu upb up vdda vssa sar_inv
 xid dnb dn vdda vssa sar_inv
-xnor cm up dn vdda vssa sar_nor
-xic cmb cm vdda vssa sar_inv
-
-* p side: up to vrefp, dn to vrefn
-xsp bp upb dn cm cmb vrefp vrefn vcm vdda vssa sar_switch wscale={wscale}
-
-* n side mirrors the p side
-xsn bn dnb up cm cmb vrefp vrefn vcm vdda vssa sar_switch wscale={wscale}
+xpa bpa dn vrefp vrefn vdda vssa sar_leg wscale={wscale}
+xpb bpb upb vrefp vrefn vdda vssa sar_leg wscale={wscale}
+xna bna up vrefp vrefn vdda vssa sar_leg wscale={wscale}
+xnb bnb dnb vrefp vrefn vdda vssa sar_leg wscale={wscale}
 .ends
 
-.subckt sar_group_half bp bn vrefp vrefn vcm up dn vdda vssa
+* a single unit cannot be split; both sides rest at vrefp, which leaves the
+* difference as at vcm and moves the common mode by only 3 mV when one switches
+.subckt sar_group_one bp bn vrefp vrefn up dn vdda vssa
+xp bp dn vrefp vrefn vdda vssa sar_leg wscale=0.1
+xn bn up vrefp vrefn vdda vssa sar_leg wscale=0.1
+.ends
+
+.subckt sar_group_half bp vrefp vrefn vcm up dn rst vdda vssa
 xiu upb up vdda vssa sar_inv
-xnor cm up dn vdda vssa sar_nor
+xnor cm up dn rst vdda vssa sar_nor3
 xic cmb cm vdda vssa sar_inv
-xsp bp upb dn cm cmb vrefp vrefn vcm vdda vssa sar_switch wscale=0.1
-
-* n unit held at vcm through a switch of the same size, for equal parasitics
-xcn bn vdda vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcpp bn vssa vcm vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
+xp bp upb vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xn bp dn vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* the booster recharges in cycle 9, so it stays up when up0 and dn0 never toggle;
+* the unit floats for those 5 ns and is back at vcm long before sampling ends
+* capw 4 is 35 fF, five times the gate of xcm
+xb gcm vcm cm cmb vdda vssa sar_boot capw=4
+* 1.6 kohm at ss_cold on one unit
+xcm bp gcm vcm vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
+* holds the unit when rst never toggles, so the booster is never precharged;
+* 150 kohm at ss_cold, and the pmos pulls a bottom plate kicked above vcm
+xcfn bp cm vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcfp bp cmb vcm vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends
 
-* one side of a group: pmos to vrefp, nmos to vrefn, gate to vcm
-.subckt sar_switch bottom to_p_b to_n to_cm to_cm_b vrefp vrefn vcm vdda vssa wscale=1
-* 600 ohm at wscale 1 settles the 64-unit step within half a clock
-xp bottom to_p_b vrefp vdda sky130_fd_pr__pfet_01v8 w={max(0.42,4*wscale)} l=0.15
+* one bottom plate: vrefp while x is low, vrefn while x is high
+.subckt sar_leg bottom x vrefp vrefn vdda vssa wscale=1
+* 3.2 kohm at wscale 0.75 and ss_cold: 0.7 ns on the 32 units of group 7 in series with the rest
+xp bottom x vrefp vdda sky130_fd_pr__pfet_01v8 w={max(0.42,4*wscale)} l=0.15
 + as={0.29*max(0.42,4*wscale)} ad={0.29*max(0.42,4*wscale)} ps={2*max(0.42,4*wscale)+0.58} pd={2*max(0.42,4*wscale)+0.58}
 * vrefn is 0.5 V, so the nmos has full drive at half the width
-xn bottom to_n vrefn vssa sky130_fd_pr__nfet_01v8 w={max(0.42,2*wscale)} l=0.15
+xn bottom x vrefn vssa sky130_fd_pr__nfet_01v8 w={max(0.42,2*wscale)} l=0.15
 + as={0.29*max(0.42,2*wscale)} ad={0.29*max(0.42,2*wscale)} ps={2*max(0.42,2*wscale)+0.58} pd={2*max(0.42,2*wscale)+0.58}
-* at ss_cold and 1.71 V the pmos is off at vcm and the nmos has 0.16 V of overdrive,
-* so the nmos alone must hold the bottom plate against supply ripple: 400 ohm at wscale 1
-xcn bottom to_cm vcm vssa sky130_fd_pr__nfet_01v8 w={max(0.42,8*wscale)} l=0.15
-+ as={0.29*max(0.42,8*wscale)} ad={0.29*max(0.42,8*wscale)} ps={2*max(0.42,8*wscale)+0.58} pd={2*max(0.42,8*wscale)+0.58}
-xcp bottom to_cm_b vcm vdda sky130_fd_pr__pfet_01v8 w={max(0.42,8*wscale)} l=0.15
-+ as={0.29*max(0.42,8*wscale)} ad={0.29*max(0.42,8*wscale)} ps={2*max(0.42,8*wscale)+0.58} pd={2*max(0.42,8*wscale)+0.58}
 * bottom-plate wiring
-cwb bottom vssa 4f
+cwb bottom vssa 2f
+.ends
+
+* top-plate sampling switch; its gate follows the input, so the injected
+* charge does not depend on the residue
+.subckt sar_sample_switch top input sample sampleb vdda vssa
+* capw 6 is 75 fF, six times the switch gate
+xb gate input sample sampleb vdda vssa sar_boot capw=6
+* about 250 ohm at ss_cold beside the 3.2 kohm amplifier load
+xn top gate input vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* the pmos carries the array when sample is held high from power-up, as in a .op
+* or .ac, where the booster has never been precharged: 1.3 kohm at tt
+xp top sampleb input vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+.ends
+
+* bootstrapped gate drive: gate = input + about 0.85 vdda while on is high.
+* no device sees more than vdda, because the capacitor only ever holds vdda
+.subckt sar_boot gate input on onb vdda vssa capw=6
+* capacitor precharge to vdda while the gate is low; the wells ride on top.
+* 1 um refills the capacitor well within the 5 ns of cycle 9
+xchg top gate vdda top sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* raises the gate in about 0.2 ns
+xtg gate hold top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* empties and fills the capacitor bottom in about 0.2 ns
+xb0 bottom onb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbi bottom gate input vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* gate pull-down, cascoded against the boosted gate; opens the switch 0.1 ns
+* after on falls
+xgc gate vdda mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xg0 mid onb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the amplifier output reaches 1.7 V in overrange, so the cascode source is held
+* at vdda while on; left floating it sits a threshold lower, and xgc would see
+* 2.1 V at ss_cold
+xgp mid onb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* gate of xtg: vdda while off, the capacitor bottom while on; smallest devices,
+* as they drive only that gate
+xh1 hold on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xh2 hold on bottom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xh3 hold gate bottom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+xc top bottom sky130_fd_pr__cap_mim_m3_1 w={capw} l={capw}
 .ends
 
 .subckt sar_inv y a vdda vssa
@@ -102,17 +162,19 @@ xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 p
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
 .ends
 
-* drives the 80 um of sampling pmos gates
+* sets the sampling instant of both top plates
 .subckt sar_inv_x4 y a vdda vssa
 xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends
 
-.subckt sar_nor y a b vdda vssa
+.subckt sar_nor3 y a b c vdda vssa
 xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpa m a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
-xpb y b m vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+xnc y c vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpa m1 a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+xpb m2 b m1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+xpc y c m2 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 .ends
 
 * unit capacitor, near the smallest mim, 9.2 fF
@@ -143,9 +205,4 @@ xb top bottom sar_cap8
 .subckt sar_cap32 top bottom
 xa top bottom sar_cap16
 xb top bottom sar_cap16
-.ends
-
-.subckt sar_cap64 top bottom
-xa top bottom sar_cap32
-xb top bottom sar_cap32
 .ends
