@@ -23,7 +23,9 @@ rinn inn_s inn 50
 xdut vdda 0 inp inn outp outn nbias vcmo residue_amp
 
 * SAR array tracking: sample high, reset and all switch controls low
-vsample sample_s 0 {vdd}
+* sample starts low for 4 ns in the transient, so the sampling switch's booster is
+* precharged as in operation; the ac analysis sees the array through the pmos alone
+vsample sample_s 0 dc {vdd} pwl(0 0 4n 0 4.1n {vdd})
 rsample sample_s sample 50
 xsar vdda 0 outp outn vrefp vrefn vcm sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topp topn sar_cdac
 

@@ -70,8 +70,8 @@ cwtn topn vssa 60f
 
 * up: p side to vrefp and n side to vrefn; dn: the reverse
 .subckt sar_group bpa bpb bna bnb vrefp vrefn up dn vdda vssa wscale=1
-xiu upb up vdda vssa sar_inv
-xid dnb dn vdda vssa sar_inv
+xiu upb up vdda vssa sar_inv_x4
+xid dnb dn vdda vssa sar_inv_x4
 xpa bpa dn vrefp vrefn vdda vssa sar_leg wscale={wscale}
 xpb bpb upb vrefp vrefn vdda vssa sar_leg wscale={wscale}
 xna bna up vrefp vrefn vdda vssa sar_leg wscale={wscale}
@@ -105,12 +105,13 @@ xcfp bp cmb vcm vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 
 
 * one bottom plate: vrefp while x is low, vrefn while x is high
 .subckt sar_leg bottom x vrefp vrefn vdda vssa wscale=1
-* 3.2 kohm at wscale 0.75 and ss_cold: 0.7 ns on the 32 units of group 7 in series with the rest
-xp bottom x vrefp vdda sky130_fd_pr__pfet_01v8 w={max(0.42,4*wscale)} l=0.15
-+ as={0.29*max(0.42,4*wscale)} ad={0.29*max(0.42,4*wscale)} ps={2*max(0.42,4*wscale)+0.58} pd={2*max(0.42,4*wscale)+0.58}
-* vrefn is 0.5 V, so the nmos has full drive at half the width
-xn bottom x vrefn vssa sky130_fd_pr__nfet_01v8 w={max(0.42,2*wscale)} l=0.15
-+ as={0.29*max(0.42,2*wscale)} ad={0.29*max(0.42,2*wscale)} ps={2*max(0.42,2*wscale)+0.58} pd={2*max(0.42,2*wscale)+0.58}
+* 0.8 kohm at wscale 0.75 and ss_cold: 0.18 ns on the 32 units of group 7 in series with
+* the rest, so the step settles to 9 bits in the 2.5 ns before the next comparison
+xp bottom x vrefp vdda sky130_fd_pr__pfet_01v8 w={max(0.42,16*wscale)} l=0.15
++ as={0.29*max(0.42,16*wscale)} ad={0.29*max(0.42,16*wscale)} ps={2*max(0.42,16*wscale)+0.58} pd={2*max(0.42,16*wscale)+0.58}
+* vrefn is 0.5 V, so the nmos has full drive at a third of the width
+xn bottom x vrefn vssa sky130_fd_pr__nfet_01v8 w={max(0.42,6*wscale)} l=0.15
++ as={0.29*max(0.42,6*wscale)} ad={0.29*max(0.42,6*wscale)} ps={2*max(0.42,6*wscale)+0.58} pd={2*max(0.42,6*wscale)+0.58}
 * bottom-plate wiring
 cwb bottom vssa 2f
 .ends

@@ -21,13 +21,15 @@ dn0 .. dn7             input      group k: p bottom to vrefn, n bottom to vrefp
 topp, topn             output     top plates, to the SAR comparator
 =====================  =========  ============================================
 
-With neither up nor dn a group's bottom plates sit at vcm. Group 7 is the
-64-unit group and group 0 the half step.
+Group 7 is the 64-unit group and group 0 the half step. Groups 7 to 2 are
+split into halves that rest at vrefp and vrefn, which holds the charge of a
+group at vcm, so only the half step needs a switch to vcm (Mid-rail switches
+gives the details, with the bootstrapped sampling switches).
 
 The top-plate strays (wiring, switch junctions, comparator input) reduce the
 range to a fraction of Vref that the sar_range testbench measures at every
-corner (0.932 at tt, run `signoff sim signoff/pipeline_adc.toml sar_range
---corner tt`). The residue fit of the chain and beta1 refer to the SAR code,
+corner (0.939 at tt, 0.949 at ss_hot and ss_cold, 0.928 at ff_cold, runs
+`signoff sim signoff/pipeline_adc.toml sar_range --corner CORNER`). The residue fit of the chain and beta1 refer to the SAR code,
 so they carry this fraction.
 
 Design failures
@@ -35,6 +37,12 @@ Design failures
 
 At ss_cold the 1.14 V output common mode of the residue amplifier leaves the
 NMOS of the sampling gate off and a PMOS of 8 um at about 4 kOhm, so the array
-tracked with 1.6 time constants in phi2. The PMOS is now 40 um wide, with its
-own x4 driver, which gives 6.9 time constants from an ideal 3.2 kOhm source at
-ss_cold (scratch run).
+tracked with 1.6 time constants in phi2. A 40 um PMOS was the first fix. The
+sampling switch is now a bootstrapped NMOS (Mid-rail switches).
+
+The chain's ramp error at ss_cold was 2.3 LSB (run `signoff sim
+signoff/pipeline_adc.toml chain --corner ss_cold`), with SAR codes out of step
+by up to five. The PMOS legs to vrefp of group 7 gave 3.2 kOhm at ss_cold, a
+0.7 ns time constant against the 2.5 ns between a switch and the next
+comparison. The legs are four times wider (12 um for a half of group 7), with
+x4 drivers.
