@@ -26,6 +26,19 @@ proc polyfit::check_powers {powers} {
 
 # Coefficients in the order of powers. x is scaled to [-1, 1] and the system is
 # solved by Householder QR, so fifth powers of millivolts stay well conditioned.
+# target less its projection on v, from element k on
+proc polyfit::reflect {v vnorm k target} {
+    set dot 0.0
+    for {set i $k} {$i < [llength $target]} {incr i} {
+        set dot [expr {$dot + [lindex $v $i] * [lindex $target $i]}]
+    }
+    set factor [expr {2.0 * $dot / $vnorm}]
+    for {set i $k} {$i < [llength $target]} {incr i} {
+        lset target $i [expr {[lindex $target $i] - $factor * [lindex $v $i]}]
+    }
+    return $target
+}
+
 proc polyfit::fit {xs ys powers} {
     check_powers $powers
     set count [llength $xs]
@@ -91,25 +104,9 @@ proc polyfit::fit {xs ys powers} {
         }
         lappend diagonal $alpha
         for {set j $k} {$j < $terms} {incr j} {
-            set target [lindex $columns $j]
-            set dot 0.0
-            for {set i $k} {$i < $count} {incr i} {
-                set dot [expr {$dot + [lindex $v $i] * [lindex $target $i]}]
-            }
-            set factor [expr {2.0 * $dot / $vnorm}]
-            for {set i $k} {$i < $count} {incr i} {
-                lset target $i [expr {[lindex $target $i] - $factor * [lindex $v $i]}]
-            }
-            lset columns $j $target
+            lset columns $j [reflect $v $vnorm $k [lindex $columns $j]]
         }
-        set dot 0.0
-        for {set i $k} {$i < $count} {incr i} {
-            set dot [expr {$dot + [lindex $v $i] * [lindex $rhs $i]}]
-        }
-        set factor [expr {2.0 * $dot / $vnorm}]
-        for {set i $k} {$i < $count} {incr i} {
-            lset rhs $i [expr {[lindex $rhs $i] - $factor * [lindex $v $i]}]
-        }
+        set rhs [reflect $v $vnorm $k $rhs]
     }
 
     # back substitution, then undo the scaling of x
