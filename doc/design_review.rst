@@ -5,7 +5,8 @@ The plan in Architecture of the pipelined ADC was reviewed before any design
 work, and a second set of cases was raised against the plan and the
 Specification afterwards. Each finding below gives the failing case, its
 severity, the fix or the reason there is none, and the testbench or run that
-covers it. Figures name the run that made them; all are from the schematic.
+covers it. The figures come from one `make check` run on a clean clone of
+this revision and are from the schematic.
 
 Findings on the plan
 --------------------
@@ -30,8 +31,9 @@ Findings on the plan
        calibration averages (calibration logic, not built yet).
      - chain prints the largest residue as a fraction of the SAR range on
        its ramp (row sar_overrange_margin) and converts two samples at
-       ±1.05 Vref on either side of the ramp (row overrange_saturation).
-       The 0 dBFS model record comes with the model.
+       ±1.05 Vref after the ramp (row overrange_saturation): 0.69 to 0.76
+       of the range, and no unsaturated output at any corner. The 0 dBFS
+       model record comes with the model.
    * - R2
      - A constant-gm bias moves gm/Id of the pair by 2x over the corners, so
        the full-steering output falls below 1.1 V at ss_cold, the input
@@ -40,8 +42,9 @@ Findings on the plan
      - The amplifier is sized at ss_cold for range (I_tail R_L of at least
        1.1 V at every corner, gm/Id at most 9 at ss_cold), with a CMFB whose
        PMOS injectors source and whose NMOS sinks let it pull down.
-     - ra_gain prints gm_id and itail_rl_v, cmfb_loop prints injector_ua and
-       output_cm_v at every corner; residue runs at ss_cold and ff_cold.
+     - ra_gain prints gm_id (4.2 to 8.0) and itail_rl_v (1.14 to 2.11 V);
+       cmfb_loop prints injector_ua (-0.5 to 121 uA) and output_cm_v (1.11
+       to 1.17 V); residue gives 0.15 LSB at ss_cold and 0.19 at ff_cold.
    * - R3
      - With s = r/(Vref/4) the a3 and a5 loops take 9e7 and 8e9 samples, so
        a model record sized from the a1 loop fails model_sndr.
@@ -56,8 +59,8 @@ Findings on the plan
      - Budget redone at 541 uV rms (58.2 dB). The SAR top plates are shorted
        and the bottom plates reset to vcm in cycle 9, before tracking.
      - ra_memory (row residue_memory) alternates the residue between ±full
-       scale and compares it with a steady one. The model part comes with
-       the model.
+       scale and compares it with a steady one: at most 0.009% at any
+       corner. The model part comes with the model.
    * - R5
      - An offset after the amplifier's nonlinearity leaves 3 a3 o Dres^2,
        which no odd coefficient removes.
@@ -89,7 +92,8 @@ Findings on the plan
      - The sub-ADC delays its strobe 0.3 to 0.6 ns after phi1e with an
        inverter chain (row sub_adc_strobe_delay).
      - kickback compares the sampled top-plate voltage with strobes on and
-       off, 5 mV either side of each threshold (row kickback).
+       off, 5 mV either side of each threshold (row kickback): at most
+       0.017 LSB, with the strobe 0.35 to 0.54 ns after phi1e.
    * - R9
      - A corner of 128 chain conversions could take over an hour and hit the
        30-minute run limit.
@@ -98,7 +102,8 @@ Findings on the plan
        every corner and 32 sine samples at tt alone, with a digital master
        clock and device bypass to save time points. Longer records are left
        to the model.
-     - The CPU time of each testbench is recorded from signoff's logs.
+     - The whole signoff run took 15 minutes on 8 cores (62 CPU-minutes),
+       the chain 15 minutes at tt and 6 to 7 minutes at the other corners.
 
 Second review
 -------------
@@ -137,7 +142,7 @@ Second review
      - The range is measured from sar_cdac with its strays at every corner,
        and beta1 is fitted against Dres in units of that range, so 1/beta1
        refers to Dres.
-     - sar_range (row sar_range).
+     - sar_range (row sar_range): 0.928 to 0.950 of Vref over the corners.
    * - 4
      - Test mode shorted only the sub-DAC input; the sub-ADC still saw the
        external input, so d1 was 1 or 2 and every residue clipped.
@@ -145,4 +150,4 @@ Second review
      - The sub-ADC has a test port that forces its outputs to the d1 = 0
        code.
      - residue converts four samples with test high and ±0.3 V at the input
-       (row test_mode_d1).
+       (row test_mode_d1): d1 = 0 at every corner.

@@ -16,9 +16,32 @@ This IP is a 10-bit, 10 MS/s pipelined analog-to-digital converter for the recei
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the `signoff sim` run that made it: `signoff sim signoff/pipeline_adc.toml BENCH --corner CORNER`. The model, the calibration logic and the drawn core are not built yet, so the rows that rest on them stand in signoff/pending.
+All figures come from one run of `make check` on a clean clone of this revision (the `signoff run` of signoff/pipeline_adc.toml, verdict SIGNOFF OPEN), and all are from the schematic with estimated wire loads: no block is drawn or extracted yet, and the model does not exist yet.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| chain SNDR after correction, 32 samples, -1 dBFS at 0.94 MHz | at least 56 dB | 58.6 dB | | | |
+| chain SFDR after correction (printed, no row) | | 64.2 dB | | | |
+| chain ramp error, 16 samples | at most 1 LSB | 0.84 | 0.92 | 0.86 | 0.87 |
+| analog power while converting | at most 2.5 mW | 1.46 mW | 1.35 | 0.83 | 1.48 |
+| stage gain beta1 fitted on the chain ramp | | 3.81 | 3.65 | 4.04 | 3.98 |
+| residue amplifier gain at zero input | 3.0 to 5.0 | 4.04 | 3.88 | 4.25 | 4.19 |
+| fifth-order inverse fit residual of the stage | at most 0.5 LSB | 0.142 | 0.143 | 0.152 | 0.187 |
+| amplifier supply rejection at 10 MHz, worst of 30 samples | at least 40 dB | 58.6 dB | | | |
+| CMFB phase margin | at least 60 deg | 84.5 | 83.8 | 87.1 | 86.5 |
+| bias start-up | at most 5 us | 0.063 | 0.061 | 0.068 | 0.047 |
+| sub-ADC comparator offset sigma, 30 samples | at most 10 mV | 4.79 mV | | | |
+| sub-ADC offset mean and 3 sigma, 30 samples | within ±42 mV | -16.7 to 12.0 mV | | | |
+| sub-ADC strobe delay after phi1e | 0.3 to 0.6 ns | 0.436 | 0.538 | 0.532 | 0.349 |
+| SAR comparator decision, 1.5 mV input | at most 1.5 ns | 0.659 | 0.873 | 0.785 | 0.490 |
+| SAR range with strays, fraction of Vref | at least 0.9 | 0.939 | 0.950 | 0.949 | 0.928 |
+| largest ramp residue, fraction of the SAR range | at most 0.95 | 0.729 | 0.690 | 0.744 | 0.760 |
+| previous residue left on the SAR top plates | at most 0.05% | 0.0088% | 0.0001% | 0.0020% | 0.00003% |
+| kickback in the sampled top plates | at most 0.1 LSB | 0.010 | 0.012 | 0.013 | 0.017 |
+| largest d1 in test mode with 0.3 V at the input | 0 | 0 | 0 | 0 | 0 |
+| overrange conversions not at the end code | 0 | 0 | 0 | 0 | 0 |
+
+Rows with a single figure are held at the typical corner. The ramp's beta3 and beta5 are printed by the chain testbench too, but 16 ramp samples quantised by the 9-bit SAR leave them poorly determined (beta3 of 0.05 at tt and -6.6 at ff_cold), so the correction uses a fifth-order odd inverse fitted directly. The rows of the model, the calibration logic, its test mode and the logic flow are not built yet and stand in signoff/pending with the other open items.
 
 ## Using it
 
