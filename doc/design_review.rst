@@ -98,7 +98,7 @@ Findings on the plan
      - A corner of 128 chain conversions could take over an hour and hit the
        30-minute run limit.
      - blocks the chain rows by time-out
-     - The chain converts 2 overrange, 16 ramp and 2 overrange samples at
+     - The chain converts 2 lead-in, 16 ramp and 2 overrange samples at
        every corner and 32 sine samples at tt alone, with a digital master
        clock and device bypass to save time points. Longer records are left
        to the model.

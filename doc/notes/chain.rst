@@ -9,10 +9,10 @@ dac_bridge models with 100 ps output edges. The inputs are driven behind
 =======================  ==========  =================================================
 segment                  samples     purpose
 =======================  ==========  =================================================
--1.05 Vref               2           start-up, then one overrange conversion
+-0.7 V                   2           start-up, left out
 ramp -0.7 V to +0.7 V    16          residue fit (beta0 to beta5), ramp error
-+1.05 Vref               2           overrange conversions
 sine, -1 dBFS, 3/32 fs   32 (tt)     SNDR after correction
++1.05 Vref, -1.05 Vref   1 each      the output must sit at the end code
 =======================  ==========  =================================================
 
 The post-processing fits the residue transfer against
@@ -39,6 +39,22 @@ error in quadrature with the sine. The master clock is an analog pulse source
 again, read through adc_bridge, which passes events only at accepted time
 points.
 
+With the overrange conversions ahead of the ramp, the first two ramp samples
+erred by 2.1 and 2.4 mV and the ramp error was 1.08 LSB at tt. The CMFB loop
+crosses over at 1.7 MHz and needs about two conversions to recover from an
+amplifier driven into its rails. The overrange conversions now come last, and
+overload recovery stands on the pending list.
+
+The adc_bridge models first had separate low and high thresholds. A clock edge
+read at a time point between them passed through the unknown state, which
+Verilog counts as a second rising edge, so frames lost a cycle and the sine
+samples were no longer evenly spaced. The bridges now have one threshold, and
+the post-processing fails a sine record whose samples are not one period
+apart.
+
 The run time is set by the SAR conversion, about 80 time points in each 5 ns
 cycle while the comparator regenerates and the array switches. Device bypass
-(option bypass) cuts the time per point by about a fifth at the same points.
+(option bypass) cuts the time per point by about a fifth, and absolute
+tolerances of 10 uV, 100 pA and 0.1 fC remove a third of the time points, with
+SAR codes that moved by at most one step. The chain takes 15 minutes at tt and
+6 to 7 minutes at the other corners.
