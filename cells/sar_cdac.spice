@@ -89,6 +89,7 @@ xn bn up vrefp vrefn vdda vssa sar_leg wscale=0.1
 xiu upb up vdda vssa sar_inv
 xnor cm up dn rst vdda vssa sar_nor3
 xic cmb cm vdda vssa sar_inv
+* one unit: minimum devices settle 9 fF well within half a clock
 xp bp upb vrefp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xn bp dn vrefn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * the booster recharges in cycle 9, so it stays up when up0 and dn0 never toggle;
@@ -155,21 +156,25 @@ xh1 hold on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 xh2 hold on bottom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xh3 hold gate bottom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* boost capacitor, five to six times the switch gates it drives
 xc top bottom sky130_fd_pr__cap_mim_m3_1 w={capw} l={capw}
 .ends
 
 .subckt sar_inv y a vdda vssa
+* minimum inverter for control lines with a few fF of load, p twice n
 xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
 .ends
 
 * sets the sampling instant of both top plates
 .subckt sar_inv_x4 y a vdda vssa
+* four times the minimum, for the wide switch and leg gates
 xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends
 
 .subckt sar_nor3 y a b c vdda vssa
+* minimum gate; the series pmos are widened for an even pull-up
 xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnc y c vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -180,6 +185,7 @@ xpc y c m2 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd
 
 * unit capacitor, near the smallest mim, 9.2 fF
 .subckt sar_cap1 top bottom
+* smallest mim that Magic draws, so 128 units stay near 1.2 pF a side
 xc top bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends
 

@@ -71,12 +71,14 @@ cwrb resn vssa 40f
 .ends
 
 .subckt dac_inv y a vdda vssa
+* minimum inverter for one gate load, p twice n
 xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
 .ends
 
 * two stages, true and complement out, for the switch gates of the whole array
 .subckt dac_buffer a y yb vdda vssa
+* first stage a third of the second, for a taper of three
 xn1 yb a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp1 yb a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * drives about 150 fF of gates with 100 ps edges
@@ -87,6 +89,7 @@ cwyb yb vssa 10f
 .ends
 
 .subckt dac_nand y a b vdda vssa
+* series nmos at twice the minimum for an even pull-down
 xna y a m vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
 xnb m b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
 xpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
@@ -94,6 +97,7 @@ xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 
 .ends
 
 .subckt dac_nor y a b vdda vssa
+* minimum nmos; the series pmos are four times wider for an even pull-up
 xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpa m a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
@@ -201,5 +205,6 @@ xcb3 resn bb dac_unit
 
 * 6 x 6 um mim, 75 fF, 0.08% sigma sets the pn step error
 .subckt dac_unit top bottom
+* 75 fF unit, see above
 xc top bottom sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends

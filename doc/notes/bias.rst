@@ -49,7 +49,8 @@ the core on. Without the injector the core stays at 60 pA.
 Results
 -------
 
-Figures are from the schematic, with the residue amplifier, 10 pF on vcmi and
+Figures are from the schematic, by `signoff sim signoff/pipeline_adc.toml
+bias_startup --corner CORNER`, with the residue amplifier, 10 pF on vcmi and
 1.6 pF on each amplifier output as load. The start-up time runs from the end
 of the ramp (or the release) until the core current is within 10% of the
 design current in the table and the injector carries under 1% of it, held to

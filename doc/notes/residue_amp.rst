@@ -61,7 +61,9 @@ that name in the schematic and must keep it as a label in the layout.
 Results
 -------
 
-Figures are from the schematic, with the SAR array tracking as load (sample
+Figures are from the schematic, by `signoff sim signoff/pipeline_adc.toml
+BENCH --corner CORNER` for ra_gain, cmfb_loop and ra_psrr (30 samples), with
+the SAR array tracking as load (sample
 high, reset and switch controls low), inputs at vcmi behind 50 ohm and the
 references behind 5 ohm. Injector current is positive when sourcing.
 

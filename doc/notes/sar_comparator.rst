@@ -33,7 +33,8 @@ every node in the 2.5 ns low phase.
 Results
 -------
 
-The sar_decision testbench feeds two comparators from 1.2 pF MIM top plates
+Figures are from the schematic, by `signoff sim signoff/pipeline_adc.toml
+sar_decision --corner CORNER`. The sar_decision testbench feeds two comparators from 1.2 pF MIM top plates
 behind 1 kOhm, at 1.15 V common mode, one with +1.5 mV and one with -1.5 mV.
 Each holding latch starts with the opposite decision, so the figure includes
 the latch flipping. The clock has 100 ps edges behind 50 ohm and each output

@@ -68,7 +68,9 @@ Results
 The comparator_offset testbench drives the inputs behind 50 ohm a side and the
 references behind 5 ohm, loads each tk with 25 fF and each tbk with 20 fF, and
 finds the threshold of t5 by an 8-step bisection over 500 mV +- 64 mV
-(0.5 mV resolution). Figures are from the schematic.
+(0.5 mV resolution). Figures are from the schematic, by `signoff sim
+signoff/pipeline_adc.toml comparator_offset --corner CORNER` (and `--samples
+30` at tt).
 
 ========  ===============  ===========================
 corner    strobe delay ns  t5 offset, no mismatch (mV)

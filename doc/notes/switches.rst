@@ -125,6 +125,12 @@ half-step unit to vcm                  1.6 kOhm        1.6 kOhm        2.3 kOhm 
 The transmission gates they replace measured up to 6.3 kOhm (input path) and
 1.2 kOhm (SAR) at tt, and 179 kOhm and 35 kOhm at ss_cold.
 
+The testbench figures below come from `signoff sim signoff/pipeline_adc.toml
+BENCH --corner CORNER` on the schematic, before the SAR reference legs were
+widened (SAR array). The clean-clone `make check` run of this revision gives
+residue errors of 0.142, 0.152, 0.143 and 0.187 LSB and range fractions of
+0.939, 0.950, 0.949 and 0.928 (tt, ss_cold, ss_hot, ff_cold).
+
 ==============================  ======  =======  ======  =======
 testbench figure                tt      ss_cold  ss_hot  ff_cold
 ==============================  ======  =======  ======  =======
