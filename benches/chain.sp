@@ -5,9 +5,8 @@ whole converter at transistor level, sequencer in d_cosim, pn running
 .param tramp0={nlead*period} tramp1={(nlead+nramp)*period} tsine={tramp1}
 .param amplitude={0.7*10**(-1/20)} fin={3/32/period}
 
-* the sine runs at the typical corner alone, recognised by its 1.8 V supply
-.param typical={abs(vdd-1.8) < 1e-3 ? 1 : 0}
-.param tover={tsine + typical*nsine*period}
+* the sine runs only where the corner sets sine_record
+.param tover={tsine + sine_record*nsine*period}
 
 * supply and references behind 5 ohm
 vdd vdda 0 {vdd}
@@ -75,6 +74,7 @@ vpar_amplitude par_amplitude 0 {amplitude}
 vpar_fin par_fin 0 {fin}
 vpar_period par_period 0 {period}
 vpar_nsine par_nsine 0 {nsine}
+vpar_sine_record par_sine_record 0 {sine_record}
 
 * device bypass and absolute tolerances of 10 uV, 100 pA and 0.1 fC take a third
 * off the run time; the SAR codes move by at most one step against the defaults
@@ -93,6 +93,7 @@ let vfs = @vpar_vfs[dc]
 let vover = @vpar_vover[dc]
 let amplitude = @vpar_amplitude[dc]
 let fin = @vpar_fin[dc]
+let sine_record = @vpar_sine_record[dc]
 
 * a conversion is recorded about 1.1 periods after its sample
 let tstop = tover + 3*period
@@ -104,7 +105,7 @@ let power = -(supply*i(vdd) + 1.3*i(vrp) + 0.5*i(vrn) + 0.9*i(vcm))
 let pmean = 1e30
 meas tran pmean avg power from=200n to=$&tstop
 let pmw = pmean*1e3
-echo "tramp0 tramp1 tsine tover vfs vover amplitude fin supply power_mw" > chain_stimulus.txt
-echo "$&tramp0 $&tramp1 $&tsine $&tover $&vfs $&vover $&amplitude $&fin $&supply $&pmw" >> chain_stimulus.txt
+echo "tramp0 tramp1 tsine tover vfs vover amplitude fin supply power_mw sine_record" > chain_stimulus.txt
+echo "$&tramp0 $&tramp1 $&tsine $&tover $&vfs $&vover $&amplitude $&fin $&supply $&pmw $&sine_record" >> chain_stimulus.txt
 .endc
 .end

@@ -7,8 +7,8 @@ source [file join $root scripts samples.tcl]
 source [file join $root scripts reconstruct.tcl]
 
 set folder $::env(SIGNOFF_DIR)
-set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 10] 0]
-lassign $stimulus tramp0 tramp1 tsine tover vfs vover amplitude fin supply power_mw
+set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 11] 0]
+lassign $stimulus tramp0 tramp1 tsine tover vfs vover amplitude fin supply power_mw sine_record
 set records [samples::read [file join $folder chain_record.txt] 5]
 
 # differential source voltage at a sampling instant
@@ -93,7 +93,7 @@ foreach sample $over {
 }
 puts "overrange_unsaturated = $unsaturated"
 
-if {abs($supply - 1.8) < 1e-3} {
+if {$sine_record > 0.5} {
     if {[llength $sine] != 32} {
         puts stderr "chain: [llength $sine] sine conversions, expected 32"
         exit 1
