@@ -1,4 +1,4 @@
-sub-adc offset of the +5Vref/8 comparator, found by bisection on the input
+sub-adc offset of the +5Vref/8 and +Vref/8 comparators, found by bisection on the input
 .include $ROOT/cells/sub_adc.spice
 
 * supply and references
@@ -44,36 +44,57 @@ Ctb5 tb5 0 20f
 
 .control
 set num_threads=1
-save vdda strobe t5 xdut.clk
+save vdda strobe t3 t5 xdut.clk
 
-* bisection over 500 mV +- 64 mV, 0.5 mV resolution
+* two bisections of 8 steps, 0.5 mV resolution over +-64 mV: the outer
+* comparator (t5) about 500 mV and the inner one (t3) about 100 mV
 let steps = 8
-let inputs = vector(steps)
-let decisions = vector(steps)
-let low = 0.436
-let high = 0.564
+let centres = vector(2)
+let centres[0] = 0.5
+let centres[1] = 0.1
+let outer_inputs = vector(steps)
+let inner_inputs = vector(steps)
+let outer = vector(steps)
+let inner = vector(steps)
+let low = 0
+let high = 0
 let level = 0
-let delay_ns = -1
 let step = 0
-while const.step < const.steps
-  let const.level = (const.low + const.high)/2
-  let const.inputs[const.step] = const.level
-  alter vinp dc = 0.9 + const.level/2
-  alter vinn dc = 0.9 - const.level/2
-  tran 25p 4n
-  let half = v(vdda)[0]/2
-  if const.step = 0
-    meas tran strobe_delay trig v(strobe) val=$&half fall=1 targ v(xdut.clk) val=$&half rise=1
-    let const.delay_ns = strobe_delay*1e9
+let delay_ns = -1
+let search = 0
+while const.search < 2
+  let const.low = const.centres[const.search] - 0.064
+  let const.high = const.centres[const.search] + 0.064
+  let const.step = 0
+  while const.step < const.steps
+    let const.level = (const.low + const.high)/2
+    alter vinp dc = 0.9 + const.level/2
+    alter vinn dc = 0.9 - const.level/2
+    tran 25p 4n
+    let half = v(vdda)[0]/2
+    if const.step = 0
+      if const.search = 0
+        meas tran strobe_delay trig v(strobe) val=$&half fall=1 targ v(xdut.clk) val=$&half rise=1
+        let const.delay_ns = strobe_delay*1e9
+      end
+    end
+    if const.search = 0
+      let decision = v(t5)[length(v(t5))-1] gt half
+      let const.outer_inputs[const.step] = const.level
+      let const.outer[const.step] = decision
+    else
+      let decision = v(t3)[length(v(t3))-1] gt half
+      let const.inner_inputs[const.step] = const.level
+      let const.inner[const.step] = decision
+    end
+    if decision
+      let const.high = const.level
+    else
+      let const.low = const.level
+    end
+    let const.step = const.step + 1
   end
-  let decision = v(t5)[length(v(t5))-1] gt half
-  let const.decisions[const.step] = decision
-  if decision
-    let const.high = const.level
-  else
-    let const.low = const.level
-  end
-  let const.step = const.step + 1
+  let const.search = const.search + 1
 end
 
 setplot const
@@ -81,7 +102,9 @@ setplot const
 if delay_ns > 0
   echo "strobe_delay_ns = $&delay_ns"
 end
-setscale inputs
-wrdata decisions.txt decisions
+setscale outer_inputs
+wrdata decisions_outer.txt outer
+setscale inner_inputs
+wrdata decisions_inner.txt inner
 .endc
 .end
