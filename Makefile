@@ -7,7 +7,7 @@ LOGIC := build/logic
 RTL := $(wildcard rtl/*.sv)
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all logic test unit rtl-test logic-smoke sim check signoff
+.PHONY: all logic test unit rtl-test logic-smoke sim check signoff crossings
 
 all: logic
 
@@ -52,3 +52,12 @@ signoff: logic
 	for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
+
+# short benches at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_passives_low,ff_cold_passives_high
+CROSSING_BENCHES := comparator_offset sub_adc_common_mode sar_decision sar_range kickback ra_memory
+
+crossings:
+	mkdir -p build
+	signoff sim doc/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 2 --out build/crossings | tee build/crossings.log

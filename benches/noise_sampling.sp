@@ -1,9 +1,8 @@
 sub-dac sampling kT/C referred to the input, estimate from .noise
-* the charge frozen on the top plates when phi1e opens is what the top-plate
-* switch put there. .noise in track mode gives the top plates' noise, and the
-* share of the four top-plate switch devices is the sampled kT/C; the bottom
-* plates' own switches make noise that the frozen charge does not keep. ngspice
-* has no periodic noise analysis, so this is an estimate
+* the charge frozen on a top plate when phi1e opens is its units' capacitance
+* times the top plate less the mean of their bottom plates, weighted by units.
+* .noise in track mode gives that difference over all frequencies; ngspice has
+* no periodic noise analysis, so this is an estimate
 
 vdd vdda 0 {vdd}
 
@@ -52,6 +51,13 @@ xra vdda 0 resp resn outp outn nbias vcmo residue_amp
 cop outp 0 1.6p
 con outn 0 1.6p
 
+* top plate less the unit-weighted bottom plates, a side each and differential:
+* six thermometer elements of two units, the pn unit and three units at vcm
+bsample_a charge_a 0 v=v(resp) - (2*(v(xsub_dac.xe0.ba) + v(xsub_dac.xe1.ba) + v(xsub_dac.xe2.ba)
++ + v(xsub_dac.xe3.ba) + v(xsub_dac.xe4.ba) + v(xsub_dac.xe5.ba)) + v(xsub_dac.xep.ba) + 3*v(xsub_dac.xez.ba))/16
+bsample_b charge_b 0 v=v(resn) - (2*(v(xsub_dac.xe0.bb) + v(xsub_dac.xe1.bb) + v(xsub_dac.xe2.bb)
++ + v(xsub_dac.xe3.bb) + v(xsub_dac.xe4.bb) + v(xsub_dac.xe5.bb)) + v(xsub_dac.xep.bb) + 3*v(xsub_dac.xez.bb))/16
+
 * temperature as a node voltage, for the check below
 btemperature kelvin 0 v=temper+273.15
 
@@ -62,17 +68,11 @@ set num_threads=1
 op
 let kelvin = v(kelvin)
 save all
-noise v(resp,resn) vinp dec 20 1k 100g 1
+noise v(charge_a,charge_b) vinp dec 20 1k 100g
 setplot noise2
-let top = onoise_total.m.xsub_dac.xtpn.msky130_fd_pr__nfet_01v8^2
-let top = top + onoise_total.m.xsub_dac.xtpp.msky130_fd_pr__pfet_01v8^2
-let top = top + onoise_total.m.xsub_dac.xtnn.msky130_fd_pr__nfet_01v8^2
-let top = top + onoise_total.m.xsub_dac.xtnp.msky130_fd_pr__pfet_01v8^2
-let ktc_uv = sqrt(top)*1e6
-let plates_uv = onoise_total*1e6
+let ktc_uv = onoise_total*1e6
 * capacitance a side that kT/C would give for this noise, a check on the array
-let equivalent_pf = 2*1.380649e-23*op1.kelvin/top*1e12
-echo "sampling_plates_uv = $&plates_uv"
+let equivalent_pf = 2*1.380649e-23*op1.kelvin/onoise_total^2*1e12
 echo "sampling_equivalent_pf = $&equivalent_pf"
 echo "sampling_ktc_uv = $&ktc_uv"
 .endc

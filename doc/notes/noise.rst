@@ -1,0 +1,105 @@
+Noise estimates
+===============
+
+Every noise figure of the converter is an estimate from ngspice's ``.noise``
+at an operating point. ngspice has no periodic noise analysis and its devices
+are silent in a transient, so the sampling and clocked blocks are analysed in
+the steady state that each one holds just before it samples or decides. The
+figures are referred to the input of the block named below, in uV rms, and are
+from the schematic. Each testbench prints its figure as ``name = number`` for
+the model of the chain.
+
+==========================  =====================  ============  ====================
+figure                      testbench              referred to   budget (uV rms)
+==========================  =====================  ============  ====================
+``sampling_ktc_uv``         noise_sampling         stage input   23
+``ra_noise_uv``             noise_residue_amp      RA input      55
+``sar_comparator_noise_uv`` noise_sar_comparator   SAR input     370 with the SAR kT/C
+==========================  =====================  ============  ====================
+
+The budgets are those of the plan, section Budgets. The SAR line there is
+100 uV at the stage input for the SAR comparator and the SAR kT/C together,
+which is 370 uV at the SAR input for beta1 = 3.7.
+
+Methods
+-------
+
+noise_sampling holds the sub-DAC in track mode (phi1 and phi1e high) with the
+bias block, the residue amplifier on its top plates and the input at vcm behind
+silent 50 ohm resistors. The charge frozen on a top plate when phi1e opens is
+the capacitance of its units times the top-plate voltage less the unit-weighted
+mean of their bottom plates. A behavioural probe forms that difference for each
+side, and ``.noise`` integrates it from 1 kHz to 100 GHz. The figure is
+differential and, being a charge over the array's capacitance, already
+referred to the stage input. The testbench also prints the capacitance a side
+that kT/C would give for the same noise (``sampling_equivalent_pf``), a check
+that follows the array as it is resized. Its unit weights (six elements of two
+units, the PN unit and three units at vcm) are written into the probe. The gate
+boosters keep their charge on capacitors, which an operating point leaves
+undefined, so their gates are set to vcm + 0.85 vdda through silent 1 GOhm
+resistors. Without them the bottom plates reach the input through the PMOS
+alone and the estimate doubles.
+
+noise_residue_amp runs the amplifier with its loads, CMFB and bias block into
+the SAR array tracking through its sampling switches. The output is the SAR top
+plates, which is what the SAR samples, integrated from 1 kHz to 10 GHz and
+divided by the differential gain at 10 kHz. The four sampling switch devices
+are taken out of the sum, because their noise is the SAR kT/C. It is printed
+as ``ra_noise_switches_uv`` (at the SAR input). The booster of the SAR
+sampling switch is not precharged at the operating point, so the PMOS carries
+the array. This gives a 28 MHz corner at tt, the same as the settling in the
+ra_gain transient.
+
+noise_sar_comparator cannot use the latch's own operating point. With the clock
+high and the inputs balanced the latch sits at its metastable point, where the
+input pair is in triode and the gain to the latch outputs is 0.005, and the
+input-referred density comes out at 3.9 uV/sqrt(Hz). The estimate instead takes
+the input-referred density at 100 MHz of a copy of the cell's input pair and
+tail switch (8 x 0.5 um and 2 x 0.3 um) at the start of evaluation, with the
+drains held at the supply through silent resistors. It multiplies this by the
+square root of 1/(2 t), the noise bandwidth of an integrator over the
+comparator's own integration time t. t runs from the clock edge to the point
+where the mean of the latch outputs has fallen 0.5 V, where the latch PMOS take
+over, in a transient of the cell at 1.15 V common mode. The latch devices' own
+noise is left out, so the figure is a lower estimate. The copy's sizes must
+follow the cell.
+
+Results
+-------
+
+Figures from ``signoff sim signoff/pipeline_adc.toml noise_sampling
+noise_residue_amp noise_sar_comparator --corner tt,ss_hot,ss_cold,ff_cold``,
+schematic, with the sub-DAC of 16 units of 6 x 6 um a side.
+
+=========================  ======  ======  =======  =======
+figure (uV rms)            tt      ss_hot  ss_cold  ff_cold
+=========================  ======  ======  =======  =======
+sampling kT/C              71.3    74.4    58.6     65.5
+equivalent pF a side       1.63    1.79    1.87     1.50
+RA, at its input           94.3    101.0   72.1     82.9
+SAR kT/C, at SAR input     52.1    57.4    47.9     48.2
+SAR comparator, SAR input  420     434     335      390
+=========================  ======  ======  =======  =======
+
+The sampling figure is three times its budget because the array is still the
+first one, about 1.2 pF a side. kT/C scales with the array, and at the 19 pF a
+side of the plan the same estimate would be near 20 uV at ss_hot.
+
+The residue amplifier is about 1.8 times its budget at ss_hot. At tt the input
+pair gives 222 uV a device at the top plates, of which 178 uV is flicker noise
+integrated from 1 kHz. The CMFB injectors give 86 uV each, the fixed sinks
+75 uV each and the res_high_po loads 43 uV each. Without the input pair's
+flicker noise the figure at tt is 71 uV. The injectors and sinks are a larger
+share than the plan expected. These figures are for the amplifier as it stands
+and will change with its redesign.
+
+The SAR comparator estimate is 434 uV at ss_hot against 370 uV, and with the
+SAR kT/C it is 438 uV, or 118 uV at the stage input against 100 uV. It is a
+lower estimate.
+
+res_high_po makes noise in ``.noise``. The kit's subcircuit has two R elements
+(rhead, rbody) whose models leave noise on, and the per-device summary of
+noise_residue_amp at tt lists ``r.xdut.xrlp.rbody`` with 43 uV of thermal noise
+at the top plates and no flicker term. KLU is known to break ``.noise`` in
+this ngspice, so every noise testbench sets ``.options sparse``. The effect of
+KLU on these decks was not measured.
