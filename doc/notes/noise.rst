@@ -64,6 +64,8 @@ over, in a transient of the cell at 1.15 V common mode. The latch devices' own
 noise is left out, so the figure is a lower estimate. The copy's sizes must
 follow the cell.
 
+Each of the three testbenches takes 1 to 2 s of CPU a corner.
+
 Results
 -------
 
@@ -82,8 +84,9 @@ SAR comparator, SAR input  420     434     335      390
 =========================  ======  ======  =======  =======
 
 The sampling figure is three times its budget because the array is still the
-first one, about 1.2 pF a side. kT/C scales with the array, and at the 19 pF a
-side of the plan the same estimate would be near 20 uV at ss_hot.
+first one, 16 units of 75 fF a side, which the top-plate strays bring to the
+1.8 pF of the check. kT/C scales with the array, and with 19 pF of units a side
+the same strays would give about 22 uV at ss_hot.
 
 The residue amplifier is about 1.8 times its budget at ss_hot. At tt the input
 pair gives 222 uV a device at the top plates, of which 178 uV is flicker noise

@@ -58,7 +58,14 @@ mismatch samples at tt gives an offset sigma of 3.1 mV and a mean of 0.5 mV.
 This run is outside the signoff benches. Kickback moves the top plates by up
 to 12 mV in common mode and under 1 mV differentially, and the charge returns
 at reset. Clocked at 200 MHz without pause, one comparator draws 70 uW at tt.
-Its noise has not been estimated.
+
+The noise_sar_comparator testbench estimates the input-referred noise from
+.noise, as described in the noise note: 420 uV at tt, 434 uV at ss_hot,
+335 uV at ss_cold and 390 uV at ff_cold (schematic, `signoff sim
+signoff/pipeline_adc.toml noise_sar_comparator --corner
+tt,ss_hot,ss_cold,ff_cold`). The pair integrates for 250 ps at tt and 339 ps
+at ss_hot. The figure leaves out the latch devices and is a lower estimate.
+With the SAR kT/C it is over the budget of 370 uV at the SAR input.
 
 Design failures
 ---------------

@@ -56,46 +56,92 @@ decision reaches the holding latch about 1 ns after strobe falls, and within
 inverters of equal load into a NOR latch, which holds the decision through
 the next reset until the next evaluation.
 
-Test mode
----------
-
-While test is high, t0 to t2 are forced high and t3 to t5 low by the output
-gates, whatever the comparators decide. The comparators keep running.
-
 Results
 -------
 
 The comparator_offset testbench drives the inputs behind 50 ohm a side and the
 references behind 5 ohm, loads each tk with 25 fF and each tbk with 20 fF, and
-finds the threshold of t5 by an 8-step bisection over 500 mV +- 64 mV
-(0.5 mV resolution). Figures are from the schematic, by `signoff sim
-signoff/pipeline_adc.toml comparator_offset --corner CORNER` (and `--samples
-30` at tt).
+finds two thresholds by 8-step bisections of 0.5 mV resolution: t5
+(+5Vref/8) over 500 mV +- 64 mV and t3 (+Vref/8) over 100 mV +- 64 mV. A
+threshold is printed only when its search saw both decisions, so a comparator
+that never fires prints no offset and its rows fail as unmeasured. offset_mv is
+t5 and offset_inner_mv is t3. Each has a sigma row (at most 10 mV) and a row on
+the mean +- 3 sigma (within +-42 mV) over 30 samples at tt. Figures are from
+the schematic, by `signoff sim signoff/pipeline_adc.toml comparator_offset
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0` and, for the mismatch rows,
+`--corner tt --samples 30`.
 
-========  ===============  ===========================
-corner    strobe delay ns  t5 offset, no mismatch (mV)
-========  ===============  ===========================
-tt        0.436            -1.25
-ss_hot    0.538            -4.75
-ss_cold   0.532            2.25
-ff_cold   0.349            6.75
-========  ===============  ===========================
+========  ===============  =============  =============
+corner    strobe delay ns  t5 offset mV   t3 offset mV
+========  ===============  =============  =============
+tt        0.436            -1.25          -5.25
+ss_hot    0.538            -4.75          -5.75
+ss_cold   0.532            2.25           -4.25
+ff_cold   0.349            6.75           -4.25
+========  ===============  =============  =============
 
-The 30-sample mismatch run at tt gives a sigma of 4.79 mV and a range of the
-mean +- 3 sigma from -16.7 to 12.0 mV. The block draws 46 uW at tt from vdda
-and the references while converting at 10 MS/s.
+The offsets in this table are without mismatch.
 
-Limits
-------
+==================================  ========  ==================
+30 fixed-seed samples               sigma mV  mean +- 3 sigma mV
+==================================  ========  ==================
+t5 at tt (rows)                     4.79      -16.7 to 12.0
+t3 at tt (rows)                     2.98      -13.8 to 4.1
+t5 at ss_cold (no row)              4.68      -13.1 to 14.9
+t3 at ss_cold (no row)              3.17      -13.3 to 5.7
+==================================  ========  ==================
+
+t5 has the larger sigma at both corners, so it keeps the specification's row
+comparator_offset_sigma. An inner comparator was expected to be worse, because
+both of its pairs sit near 0.9 V and both pairs' mismatch adds. The run shows
+the opposite. Near an outer threshold only the device at 1.15 V of each pair
+carries gain, and since it receives half of the differential input, its
+mismatch is referred to the input at twice its value. Near an inner threshold
+all four devices conduct and both signal devices receive the input, which more
+than makes up for the second pair. Each sample takes about 4 s of CPU (two
+searches of 8 transients of 4 ns). The block draws 46 uW at tt from vdda and
+the references while converting at 10 MS/s. The kickback of the six
+comparators moves vinp by about 6 mV behind 50 ohm during integration, and it
+is part of the offset figures above.
+
+Input common mode
+-----------------
 
 Near an outer threshold one pair of each comparator sits at 0.65 V and carries
-almost no current, so the pair at 1.15 V sets both the gain and the offset.
-The outer thresholds therefore follow the input common mode. At tt the
-threshold of t5 moves by -2.0 mV per mV of common mode (0.601 V at 0.85 V,
-0.397 V at 0.95 V). The input common mode must stay close to vcm.
+almost no current, so the decision compares vinp with the tap at 1.15 V alone.
+The outer thresholds therefore move by -2 mV for each mV of input common mode.
+The sub_adc_common_mode testbench finds the t5 and t0 thresholds by 9-step
+bisections over +-128 mV at input common modes of 0.85, 0.9 and 0.95 V and
+prints the largest move (cm_shift_mv). Its row allows 50 mV, which is the
+redundancy of Vref/8 less the 42 mV of the offset row and the 8 mV of aperture.
+It runs in about 13 s of CPU a corner.
 
-The kickback of the six comparators moves vinp by about 6 mV behind 50 ohm
-during integration. It is part of the offset figures above.
+========  ======================  ======================  ============
+corner    t5 at 0.85 / 0.95 V mV  t0 at 0.85 / 0.95 V mV  cm_shift_mv
+========  ======================  ======================  ============
+tt        +101.5 / -102.0         -101.5 / +102.0          102.0
+ss_hot    +101.5 / -102.5         -101.5 / +102.5          102.5
+ss_cold   +100.5 / -101.5         -100.5 / +101.5          101.5
+ff_cold   +100.5 / -102.0         -100.5 / +102.0          102.0
+========  ======================  ======================  ============
+
+Figures are from the schematic, by `signoff sim signoff/pipeline_adc.toml
+sub_adc_common_mode --corner tt,ss_hot,ss_cold,ff_cold`. A common mode 50 mV
+off vcm uses the whole redundancy, and the row is not met. It stands in the
+pending list. The input common mode must stay within about 20 mV of vcm.
+
+A square-law pair whose devices both conduct moves by only d/(Vgs - Vt) for each
+mV of common mode at a differential input d, but at d = 0.5 V that still needs
+0.5 V of overdrive at 0.9 V common mode, which nfet_01v8 cannot give. The fix
+is a change of topology in which the comparator pair sees both inputs near the
+same voltage whatever the common mode. One such change was simulated and is
+described under design failures.
+
+Test mode
+---------
+
+While test is high, t0 to t2 are forced high and t3 to t5 low by the output
+gates, whatever the comparators decide. The comparators keep running.
 
 Design failures
 ---------------
@@ -127,3 +173,25 @@ one at 5 ps. The testbench now uses 25 ps, within 0.5 mV of the finer step.
 With strobe held high the testbench first printed strobe_delay_ns = 0, from
 the initial value of the figure. The figure is now printed only when the
 measurement has succeeded.
+
+A threshold subtracted on coupling capacitors was tried against the common-mode
+limit. Each comparator had one input pair whose gates were reset to the middle
+tap (r8) while strobe was high, through 8 x 8 um MIM capacitors whose far
+plates sat on the threshold taps, and the far plates moved to vinp and vinn
+through transmission gates once strobe fell. The gates then stayed near 0.9 V
+whatever the common mode, and the threshold moved by 2 to 13 mV over +-50 mV
+of common mode at the four corners (sub_adc_common_mode). The floating gates
+took the StrongARM's kickback, though. The tail node falls about 0.6 V at the
+clock edge and pulled each gate down by about 0.1 V, and the far plates' path
+to the inputs turned part of that into a differential error. The offset
+without mismatch was 10 to 39 mV at t5, and at ss_cold the t3 threshold fell
+outside the 64 mV search. Wider transmission gates and neutralising devices
+on the drains moved these figures by corner but did not bring them within
+the offset rows. A comparator of this kind needs a preamplifier between the
+capacitors and the latch, and the preamplifier's bandwidth in the 0.3 ns
+between the far plates' switching and the clock costs, by estimate, about 1 mW for the six
+comparators. The cell was returned to the threshold pairs, and the common-mode
+row stands in the pending list. These figures are from the schematic, by
+`signoff sim signoff/pipeline_adc.toml comparator_offset sub_adc_common_mode
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the trial cell, which is
+not kept.
