@@ -29,7 +29,8 @@ the short testbenches below at the five crossings in one command::
 
 and exits non-zero while any row there is missed. It takes about 3 minutes
 on two cores. Mismatch rows are left out (`--samples 0`). Figures are from the
-schematic.
+schematic, and the output of the run quoted here is kept in
+doc/crossings/crossings.log.
 
 Sub-ADC
 -------

@@ -9,13 +9,13 @@ figures are referred to the input of the block named below, in uV rms, and are
 from the schematic. Each testbench prints its figure as ``name = number`` for
 the model of the chain.
 
-==========================  =====================  ============  ====================
-figure                      testbench              referred to   budget (uV rms)
-==========================  =====================  ============  ====================
-``sampling_ktc_uv``         noise_sampling         stage input   23
-``ra_noise_uv``             noise_residue_amp      RA input      55
-``sar_comparator_noise_uv`` noise_sar_comparator   SAR input     370 with the SAR kT/C
-==========================  =====================  ============  ====================
+===========================  ====================  ===========  =====================
+figure                       testbench             referred to  budget (uV rms)
+===========================  ====================  ===========  =====================
+``sampling_ktc_uv``          noise_sampling        stage input  23
+``ra_noise_uv``              noise_residue_amp     RA input     55
+``sar_comparator_noise_uv``  noise_sar_comparator  SAR input    370 with the SAR kT/C
+===========================  ====================  ===========  =====================
 
 The budgets are those of the plan, section Budgets. The SAR line there is
 100 uV at the stage input for the SAR comparator and the SAR kT/C together,
