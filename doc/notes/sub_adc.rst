@@ -195,3 +195,16 @@ row stands in the pending list. These figures are from the schematic, by
 `signoff sim signoff/pipeline_adc.toml comparator_offset sub_adc_common_mode
 --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the trial cell, which is
 not kept.
+
+A second trial split each comparator into two pairs on separate tails. The
+high pair compared the input and the tap near 1.15 V directly, and the low pair
+compared the input and the tap near 0.65 V through matched PMOS source
+followers meant to lift them by one Vsg, so that both pairs would conduct and
+their gm would match. The pfet_01v8 follower (10 x 1 um, 36 kOhm load) has a
+threshold of 1.05 V at that bias (operating point at tt), so it lifted 0.65 V
+to 1.73 V, carried 2 uA and held its output only through the resistor. The
+StrongARM's tail then pulled the low pair's gates down by 0.5 V as it
+evaluated, and cm_shift_mv was still 93 mV at tt (`signoff sim
+signoff/pipeline_adc.toml comparator_offset sub_adc_common_mode --corner tt
+--samples 0` on the trial cell, which is not kept). A lift of this kind needs
+a device with a lower threshold than the kit's 1.8 V PMOS.
