@@ -51,6 +51,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 |---|---|
 | `make sim` | builds the logic and runs the whole chain at the typical corner, printing its figures |
 | `make check` | `make test` (the unit tests, the sequencer's self-checking bench and a d_cosim smoke deck), then `signoff run` whole on each configuration in signoff/ |
+| `make crossings` | runs the short testbenches of the sub-ADC and SAR at the five crossings of the supply, temperature and passive ranges, outside CI (configuration doc/crossings/crossings.toml, results in the crossings note) |
 
 CI runs `.ci/run`, which installs the Debian packages it needs and calls `make check`.
 
