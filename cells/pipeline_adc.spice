@@ -17,10 +17,12 @@ xsar_cdac vdda vssa outp outn vrefp vrefn vcm sar_sample sar_rst
 + up0 up1 up2 up3 up4 up5 up6 up7 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 topp topn sar_cdac
 xsar_comparator vdda vssa topp topn sar_clk decision decisionb sar_comparator
 
-* reference decoupling, 20 pF across the references and 10 pF at each common mode
+* reference decoupling, 20 pF across the references; the step at the start of
+* phi2 settles within phi2 (sub_dac_mismatch, reference_settling_lsb)
 xdref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xdcmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* vcmi takes the charge of the two 160 um top-plate switches each phi1e
+xdcmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
 * amplifier output wiring to the array
 cwop outp vssa 30f

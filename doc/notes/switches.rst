@@ -15,55 +15,89 @@ Booster
 -------
 
 The booster (dac_boot in the sub-DAC, sar_boot in the SAR array) is a MIM
-capacitor and nine MOSFETs, ten in the SAR array. While its clock is low, the
+capacitor and a set of MOSFETs that hold it. While its clock is low, the
 capacitor bottom is held at vssa, the top is charged to vdda through a PMOS,
 and the switch gate is pulled to vssa through a cascoded NMOS pair. When the
 clock rises, a PMOS connects the top to the switch gate, and an NMOS driven by
 that gate connects the bottom to the source node of the switches, so the gate
 settles at the source plus the capacitor voltage, less the share taken by the
 gate load. The PMOS wells ride on the capacitor top. The gate of the top-to-gate
-PMOS follows the capacitor bottom, so no gate oxide sees more than the vdda
-held on the capacitor.
+PMOS (hold) follows the capacitor bottom, so no gate oxide sees more than the
+vdda held on the capacitor in steady state.
 
 The capacitor is five to six times the gate load, which gives a gate-source
-voltage of 1.47 to 1.50 V at ss_cold and ss_hot, 1.52 to 1.55 V at tt and 1.55
-to 1.60 V at ff_cold over the input range. The gate rises about 0.2 ns after
-the clock and falls 0.1 ns after it. The largest terminal voltage of any
-booster or switch device in steady state is 1.91 V (ff_cold, sub-DAC input at
-0.48 V and 1.32 V, normal and test mode), and 1.86 V in the SAR array with its
-inputs at 0.59 V and 1.71 V at ss_cold. The SAR booster holds the source of its
-cascode at vdda while on, because the amplifier output can reach 1.7 V in
-overrange, and a floating cascode source then leaves 2.1 V across the cascode
-at ss_cold.
-
-The capacitor is charged only while the clock is low, so a booster whose clock
-is high from power-up does not boost until its clock has been low once. Each
+voltage of about 1.5 V at ss_cold and 1.55 V at ff_cold. The capacitor is
+charged only while the clock is low, so a booster whose clock is high from
+power-up does not boost until its clock has been low once. Each
 booster-driven path that must work at power-up has a PMOS or a plain
 transmission gate in parallel, which carries it until then.
+
+The sub-DAC booster adds three things for its edges, because its switches are
+large and its inputs reach the rails:
+
+- A copy of onb delayed by about 0.3 ns (onb_late, a minimum inverter into a
+  4 x 4 um MIM and a second inverter) keeps the capacitor bottom at vssa
+  through xbl after the clock rises, until the gate has taken its charge and
+  the bottom-to-source NMOS conducts.
+- The cascode source (mid) is held at vdda by xgp while the clock is high and
+  for that delay after it falls, and the pull-down xg0 is a quarter of the
+  main devices. At turn-off the capacitor bottom falls first, so the gate
+  drops with it through the capacitor to about vdda plus a threshold before
+  the cascode pulls it. The cascode therefore never holds the boosted gate
+  over a pulled-down source.
+- Small MIMs hold hold (3 x 3 um) and mid (6 x 6 um) against the kicks of the
+  clock and of the boosted gate.
+
+==========  =================================  ===============================
+device      size (wd = main device width)      function
+==========  =================================  ===============================
+xc          capw x capw um MIM                 boost capacitor
+xchg        wd PMOS                            precharge of the capacitor top
+xtg         wd PMOS                            capacitor top to the gate
+xb0, xbl    wd and 2 wd NMOS                   capacitor bottom to vssa, xbl
+                                               released late
+xbi         wd NMOS                            capacitor bottom to the source
+xgc, xg0    wd and wd/4 NMOS                   cascoded gate pull-down
+xgp         wd PMOS                            cascode source held at vdda
+xh1 .. xh3  0.42, 0.42 and wd/4                hold: vdda while off, the
+                                               capacitor bottom while on
+xd1 .. xd4  minimum, then wd/2 and wd          onb_late
+==========  =================================  ===============================
 
 Sub-DAC
 -------
 
 ============  ===========  ============================  ===============================================
-booster       source node  on while                      switches
+booster       source node  on while                      switches (capw, wd)
 ============  ===========  ============================  ===============================================
-xbma, xbmb    vinn, vinp   phi1, normal mode             input mux to busa and busb (8 um)
+xbma, xbmb    vinn, vinp   phi1, normal mode             input mux to busa and busb, 72 um (19, 9)
 xbsa, xbsb    busa, busb   phi1                          sampling gates of the nine bottom plates of a
-                                                         side (8 um in all)
-xbz           vcm          phi2, and phi1 in test mode   zero units to vcm (1.5 um), buses to vcm (4 um)
+                                                         side, 72 um in all (19, 9)
+xbz           vcm          phi2, and phi1 in test mode   zero units to vcm (6 um), buses to vcm (8 um)
+                                                         (12, 4)
 ============  ===========  ============================  ===============================================
 
-The buses rest at vcm in phi2, while no bottom plate is connected to them. In
-test mode the input mux stays open and the buses and zero units stay at vcm in
-phi1 as well, so every bottom plate samples vcm. The booster clocks come from
-a NOR, a NAND pair and two inverters. The sampling gates and the input mux keep
-a PMOS for the first phi1 after power-up. Its charge lands on the bottom
-plates, which are not sampled, because the top plate opens first.
+The buses rest at vcm in phi2, while no bottom plate is connected to them, and
+a 2 um NMOS driven by muxb holds them at vcm from the end of phi1. In test mode
+the input mux stays open and the buses and zero units stay at vcm in phi1 as
+well, so every bottom plate samples vcm. The booster clocks come from a NOR, a
+NAND pair and two inverters, four times the minimum, each output with a 4 x 4
+um MIM. The sampling gates and the input mux keep a PMOS for the first phi1
+after power-up. Its charge lands on the bottom plates, which are not sampled,
+because the top plate opens first.
 
 The top-plate switch carries vcmi, which is 1.12 V at ss_cold and 1.36 V at
-ss_hot. Its PMOS is 24 um (1.8 kOhm at ss_cold, 0.25 to 0.5 kOhm elsewhere),
-so the top plates return to vcmi within 45 ns to 0.1 LSB. It stays a static
-transmission gate, because its injected charge does not depend on the input.
+ss_hot. It is a 160 um PMOS alone (330 ohm at ss_cold), so the top plates
+return to vcmi within phi1e to 0.1 LSB, and its injected charge does not
+depend on the input. Its gate is driven by a three-stage driver whose last
+stage is 16 um and 32 um.
+
+The steering gates of each element (dac_steer) are NANDs twice the minimum and
+NORs four times the minimum. Each has a tie on its stack node: an NMOS from the
+NAND's stack node to vssa, driven by the complement of the output-side input,
+and a PMOS from the NOR's stack node to vdda, driven by the complement of its
+output-side input. The node is therefore tied to a rail or, through the
+conducting output-side device, to the output at every input state.
 
 SAR array
 ---------
@@ -96,7 +130,7 @@ toggles. The n-side unit of the half step is wired to vcm.
 The top-plate short is a transmission gate with a 16 um PMOS, which gives
 about 1 ns on the 0.6 pF between the top plates at ss_cold.
 
-The array has 131 MOSFETs against 150 before, and the sub-DAC 277 against 220.
+The array has 131 MOSFETs against 150 before. The sub-DAC has 340 MOSFETs and 63 MIMs (32 units and 31 in the boosters and gates), against 277 MOSFETs and 37 MIMs in the first cut with 75 fF units.
 
 Testbenches that hold the clocks
 --------------------------------
@@ -110,40 +144,46 @@ the PMOS alone, which puts the array pole lower than in operation.
 Results
 -------
 
-Switch resistance from 0.42 V to 1.5 V, from the cell subcircuits with a DC
-load current, in a scratch testbench that is not part of the project:
+Switch resistance from 0.45 V to 1.35 V, from the cell subcircuits with a DC
+load current of 100 uA and vcmi held at 1.12 V, in a scratch testbench that is
+not part of the project. The sub-DAC rows are for the 24 x 24 um array.
 
 =====================================  ==============  ==============  ==============  ==============
 path                                   tt              ss_cold         ss_hot          ff_cold
 =====================================  ==============  ==============  ==============  ==============
-input pin to one element bottom plate  1.04-1.16 kOhm  1.08-1.19 kOhm  1.45-1.68 kOhm  0.70-0.76 kOhm
-SAR top plate to amplifier output      187-249 Ohm     203-255 Ohm     238-340 Ohm     131-159 Ohm
-zero unit to vcm                       713 Ohm         708 Ohm         1.03 kOhm       474 Ohm
-half-step unit to vcm                  1.6 kOhm        1.6 kOhm        2.3 kOhm        1.0 kOhm
+input pin to one element bottom plate  128-143 Ohm     128-152 Ohm     171-193 Ohm     71-78 Ohm
+input mux alone                        13-17 Ohm       14-17 Ohm       19-22 Ohm       8-11 Ohm
+zero unit to vcm                       243 Ohm         258 Ohm         325 Ohm         145 Ohm
+top plate to vcmi (160 um PMOS)        83 Ohm          329 Ohm         75 Ohm          118 Ohm
 =====================================  ==============  ==============  ==============  ==============
 
-The transmission gates they replace measured up to 6.3 kOhm (input path) and
-1.2 kOhm (SAR) at tt, and 179 kOhm and 35 kOhm at ss_cold.
+The time constant of the switch path (the mux on the 19.6 pF of a side plus
+the sampling gate on its element) is 0.55 to 0.65 ns at ss_cold and 0.75 to
+0.85 ns at ss_hot over that range, and 0.6 ns at tt. The SAR rows, measured
+before the SAR reference legs were widened, were 187-249, 203-255, 238-340 and
+131-159 Ohm from top plate to amplifier output, and 1.6, 1.6, 2.3 and 1.0 kOhm
+for the half-step unit to vcm (tt, ss_cold, ss_hot, ff_cold). The
+transmission gates the boosted switches replace measured up to 6.3 kOhm (input
+path) and 1.2 kOhm (SAR) at tt, and 179 kOhm and 35 kOhm at ss_cold.
 
-The testbench figures below come from `signoff sim signoff/pipeline_adc.toml
-BENCH --corner CORNER` on the schematic, before the SAR reference legs were
-widened (SAR array). The clean-clone `make check` run of this revision gives
-residue errors of 0.142, 0.152, 0.143 and 0.187 LSB and range fractions of
-0.939, 0.950, 0.949 and 0.928 (tt, ss_cold, ss_hot, ff_cold).
+With the 24 x 24 um array, `signoff sim signoff/pipeline_adc.toml BENCH
+--corner CORNER` on the schematic gives the figures below. The empty cells
+were not run on this revision.
 
 ==============================  ======  =======  ======  =======
 testbench figure                tt      ss_cold  ss_hot  ff_cold
 ==============================  ======  =======  ======  =======
-residue.inverse_error_lsb       0.142   0.159    0.140   0.187
-residue.test_d1_max             0       0        0       0
-sar_range.range_fraction        0.940   0.949    0.949   0.928
-sar_range.half_step_ratio       0.504   0.492    0.497   0.504
-ra_memory.memory_pct            0.0002  0.0093   0.0013  0.0000
-kickback.kickback_lsb           0.010   0.013    0.012   0.017
+residue.inverse_error_lsb       0.159   0.174
+residue.test_d1_max             0       0
+ra_memory.memory_pct            0.0088
+kickback.kickback_lsb           0.020   0.038    0.010   0.022
+dac_stress.max_device_v         1.864   1.789    1.861   1.950
 ==============================  ======  =======  ======  =======
 
-Before this change the residue error was 0.28, 23.8, 0.45 and 0.23 LSB, and
-ra_memory gave 8.5% at ss_cold and 0.068% at ss_hot.
+With the 75 fF array the residue error was 0.142, 0.159, 0.140 and 0.187 LSB
+and the kickback 0.010, 0.013, 0.012 and 0.017 LSB. Before the boosted
+switches the residue error was 0.28, 23.8, 0.45 and 0.23 LSB, and ra_memory
+gave 8.5% at ss_cold and 0.068% at ss_hot.
 
 Design failures
 ---------------
@@ -176,7 +216,55 @@ In test mode the NOR that clocks the input mux had s1b on the top of its PMOS
 stack. The stack node floated and was pumped to 2.07 V. The inputs were
 swapped, so the static test signal is on top.
 
-The steering gates of the sub-DAC elements (dac_steer) leave stack nodes
-floating between phase edges, and at ff_cold these reach 0.26 V below vssa or
-0.15 V above vdda, so 9 of their devices hold up to 2.15 V across drain and
-source between events. This is unchanged from the first cut.
+The steering gates of the sub-DAC elements (dac_steer) left their stack nodes
+floating between phase edges, and at ff_cold these reached 0.26 V below vssa or
+0.15 V above vdda, so 9 of their devices held up to 2.15 V across drain and
+source. Every NAND and NOR of the sub-DAC now has a tie on its stack node.
+
+The device stress testbench (dac_stress: the inputs at +1.05 Vref, -1.05 Vref
+and each rail, in normal and test mode, with the largest drain-source,
+gate-source and gate-drain voltage of every sub-DAC MOSFET and MIM) gave
+2.35 V on the sized 24 x 24 um cut at ff_cold (`signoff sim
+signoff/pipeline_adc.toml dac_stress --corner ff_cold`, schematic). The causes
+below were found and fixed one after another. Each figure is the largest the
+testbench gave while that cause was the worst.
+
+=======  ==============================================  ================================================
+figure   cause                                           fix
+=======  ==============================================  ================================================
+2.35 V   the capacitor bottom floated while the top      xbl holds the bottom until the gate has its
+         charged the gate at turn-on and fell to         charge, released by onb_late
+         -0.45 V, so hold reached -0.46 V across xh1
+         and xh2
+2.30 V   at turn-off xg0 pulled the cascode source       xgp holds the source at vdda until onb_late,
+         down while the gate still sat at the input      xg0 is a quarter width, and the gate falls
+         plus 1.55 V                                     with the capacitor bottom first
+2.37 V   the first onb_late was a long-channel           a minimum inverter into a 4 x 4 um MIM
+         inverter, whose output was kicked 0.47 V past
+         the rails through its own gate
+2.15 V   the capacitor bottom still fell to -0.22 V at   xtg halved and xbl doubled
+         turn-on, because xtg charged the gate in
+         40 ps
+2.08 V   in test mode the bus, yanked by the bottom      went below 1.95 V with the later fixes; the
+         plates at the start of phi1, sat 2.08 V under   bus keeper holds it between phases
+         the boosted gate of the bus-to-vcm switch
+2.04 V   larger steering NORs kicked selb, driven by a   xi eight times the minimum, with a 4 x 4 um
+         minimum inverter                                MIM on selb
+1.99 V   the buses floated from the end of phi1 to       a 2 um keeper to vcm on muxb
+         phi2 and were kicked to -0.1 V with an input
+         at 0 V
+1.98 V   mux, tp, zero and zerob were kicked 80 mV past  4 x 4 um MIM on each, clock gates four times
+         the rails through the gates' own overlap; the   the minimum
+         gate node and mid were kicked below vssa at     6 x 6 um MIM on mid, 3 x 3 um on hold
+         turn-on
+2.00 V   the top-plate NMOS at ss_hot, with a top plate  the top-plate reset is a PMOS alone
+         lifted past vdda by the residue of a rail input
+=======  ==============================================  ================================================
+
+Two changes made it worse and were taken back: clock gates eight times the
+minimum (2.01 V, their faster edges kicked zerob) and NOR stack ties as wide
+as the stack (2.01 V). The figure is now 1.9499 V at ff_cold, 1.864 V at tt, 1.861 V at ss_hot and
+1.789 V at ss_cold. What remains near
+1.95 V is the overshoot of logic nodes on fast edges (selb, the booster
+clocks and mid), 50 to 60 mV past the rails, so the margin at ff_cold is
+small.
