@@ -10,35 +10,39 @@ vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 xdref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=96
 
-* ten conversions: a lead-in, d1 = -3 to 3 with the input at the centre of
-* each sub-range (vin = d1*vref/4) and pn low, then pn high at d1 = 0, then
-* 0.1 V at d1 = 0 for the sampling gain. the input moves in phi2, while the
-* array is off the bus; the code and pn move 1 ns into phi1
+* the record starts 40 ns into a lead-in conversion, with phi1 and phi1e high,
+* so the operating point has the bottom plates on the input and the top plates
+* on vcmi. then d1 = -3 to 3 with the input at the centre of each sub-range
+* (vin = d1*vref/4) and pn low, then pn high at d1 = 0, then 0.1 V at d1 = 0
+* for the sampling gain. the input moves in phi2, while the array is off the
+* bus; the code and pn move 1 ns into phi1. conversion k starts at k*100 - 40
+* ns. a pn raised within one phi2 read 0.025 LSB low, because the amplifier
+* had not settled and its input capacitance still moved
 .param period=100n
-vdiff vd 0 pwl(0 0 60n 0 60.1n -0.6 160n -0.6 160.1n -0.4 260n -0.4 260.1n -0.2
-+ 360n -0.2 360.1n 0 460n 0 460.1n 0.2 560n 0.2 560.1n 0.4 660n 0.4 660.1n 0.6
-+ 760n 0.6 760.1n 0 860n 0 860.1n 0.1)
+vdiff vd 0 pwl(0 0 20n 0 20.1n -0.6 120n -0.6 120.1n -0.4 220n -0.4 220.1n -0.2
++ 320n -0.2 320.1n 0 420n 0 420.1n 0.2 520n 0.2 520.1n 0.4 620n 0.4 620.1n 0.6
++ 720n 0.6 720.1n 0 820n 0 820.1n 0.1)
 bip vinp_s 0 v={0.9+v(vd)/2}
 bin vinn_s 0 v={0.9-v(vd)/2}
 rip vinp_s vinp 50
 rin vinn_s vinn 50
 
 * thermometer code and pn, 100 ps edges
-vt0 t0 0 pwl(0 {vdd} 101n {vdd} 101.1n 0 201n 0 201.1n {vdd})
-vt1 t1 0 pwl(0 {vdd} 101n {vdd} 101.1n 0 301n 0 301.1n {vdd})
-vt2 t2 0 pwl(0 {vdd} 101n {vdd} 101.1n 0 401n 0 401.1n {vdd})
-vt3 t3 0 pwl(0 0 501n 0 501.1n {vdd} 801n {vdd} 801.1n 0)
-vt4 t4 0 pwl(0 0 601n 0 601.1n {vdd} 801n {vdd} 801.1n 0)
-vt5 t5 0 pwl(0 0 701n 0 701.1n {vdd} 801n {vdd} 801.1n 0)
-vpn pn 0 pwl(0 0 801n 0 801.1n {vdd} 901n {vdd} 901.1n 0)
+vt0 t0 0 pwl(0 {vdd} 61n {vdd} 61.1n 0 161n 0 161.1n {vdd})
+vt1 t1 0 pwl(0 {vdd} 61n {vdd} 61.1n 0 261n 0 261.1n {vdd})
+vt2 t2 0 pwl(0 {vdd} 61n {vdd} 61.1n 0 361n 0 361.1n {vdd})
+vt3 t3 0 pwl(0 0 461n 0 461.1n {vdd} 761n {vdd} 761.1n 0)
+vt4 t4 0 pwl(0 0 561n 0 561.1n {vdd} 761n {vdd} 761.1n 0)
+vt5 t5 0 pwl(0 0 661n 0 661.1n {vdd} 761n {vdd} 761.1n 0)
+vpn pn 0 pwl(0 0 761n 0 761.1n {vdd} 861n {vdd} 861.1n 0)
 vts test 0 0
 
 * phases as the sequencer makes them, 100 ps edges
-vp1 phi1 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 47.4n {period})
-vp1e phi1e 0 pulse(0 {vdd} -0.05n 0.1n 0.1n 44.9n {period})
-vp2 phi2 0 pulse(0 {vdd} 49.95n 0.1n 0.1n 44.9n {period})
+vp1 phi1 0 pulse({vdd} 0 7.45n 0.1n 0.1n 52.4n {period})
+vp1e phi1e 0 pulse({vdd} 0 4.95n 0.1n 0.1n 54.9n {period})
+vp2 phi2 0 pulse(0 {vdd} 9.95n 0.1n 0.1n 44.9n {period})
 
 * the amplifier and its bias load the top plates, the sar array its outputs
 xbias vdda 0 nbias pbias vcmi vcmo bias
@@ -50,23 +54,24 @@ con outn 0 1.6p
 .control
 set num_threads=1
 save resp resn vrefp vrefn vd
-tran 2n 1u
+tran 2n 960n
 let top = v(resp)-v(resn)
 let vref = v(vrefp)-v(vrefn)
+let referr = abs(vref - 0.8)
 let lsb = 1.4/1024
 let missing = 0
 
-* residue at the end of phi2, 10 ns before it, and the reference there
+* residue at the end of phi2 and 10 ns earlier, and the reference there
 let k = 1
 while k < 10
-  let tend = k*100n + 94.5n
-  let tearly = k*100n + 84.5n
+  let tread = k*100n + 54.5n
+  let tearly = k*100n + 44.5n
   let y_$&k = 1e30
   let early_$&k = 1e30
   let vr_$&k = 1e30
-  meas tran y_$&k find top at=$&tend
+  meas tran y_$&k find top at=$&tread
   meas tran early_$&k find top at=$&tearly
-  meas tran vr_$&k find vref at=$&tend
+  meas tran vr_$&k find vref at=$&tread
   if y_$&k > 1e29
     let missing = 1
   end
@@ -124,9 +129,11 @@ let pn_step_mv = pn_step*1e3
 echo "element_step_mv = $&element_step_mv"
 echo "pn_step_mv = $&pn_step_mv"
 
-* reference error and residue drift at the end of phi2
+* reference error and residue drift at the end of phi2, and the last time in
+* each phi2 at which the reference was still 0.1 LSB from 0.8 V
 let reference_error = 0
 let drift = 0
+let settling = 0
 let k = 1
 while k < 10
   let error = abs(vr_$&k - 0.8)
@@ -137,14 +144,31 @@ while k < 10
   if change > drift
     let drift = change
   end
+  let tstart = k*100n + 9.95n
+  let tread = k*100n + 54.5n
+  let last_$&k = 1e30
+  meas tran last_$&k when referr=1.367e-4 fall=last from=$&tstart to=$&tread
+  if last_$&k > 1e29
+    echo "error: no reference step in phi2 of conversion $&k"
+    quit 1
+  end
+  if last_$&k - tstart > settling
+    let settling = last_$&k - tstart
+  end
   let k = k + 1
 end
+* a reference still off at the end of phi2 counts as unsettled
+if reference_error > 1.367e-4
+  let settling = 1e-6
+end
 let reference_settling_lsb = reference_error/lsb
+let reference_settling_ns = settling*1e9
 let phi2_drift_lsb = drift/lsb
 
 echo "level_error_lsb = $&level_error_lsb"
 echo "pn_step_error_lsb = $&pn_step_error_lsb"
 echo "reference_settling_lsb = $&reference_settling_lsb"
+echo "reference_settling_ns = $&reference_settling_ns"
 echo "phi2_drift_lsb = $&phi2_drift_lsb"
 .endc
 .end

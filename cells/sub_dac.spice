@@ -62,7 +62,7 @@ cwbb busb vssa 60f
 * rail the residue lifts a top plate past vdda, and an nmos with its gate at
 * vssa saw 2.0 V at ss_hot
 * vcmi falls to 1.12 V at ss_cold: about 330 ohm there, 6.5 ns on the 19.6 pF
-* of a side, so the top plate returns to vcmi within phi1e to 0.1 LSB
+* of a side, so 0.1% of the previous residue is left when phi1e falls
 xtpp resp seb vcmi vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 as=46.4 ad=46.4 ps=320.58 pd=320.58
 xtnp resn seb vcmi vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 as=46.4 ad=46.4 ps=320.58 pd=320.58
 
@@ -105,13 +105,21 @@ cwyb yb vssa 10f
 
 * three stages for the top-plate reset; the complement drives 320 um of pmos
 .subckt dac_top_driver a y yb vdda vssa
-xn1 n1 a vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the first stage nmos is twice the pmos, so the stage switches near 0.65 V
+* and a phase that sits mid-rail, as at the start of a transient from the
+* operating point, leaves the reset on and the top plates at vcmi. a weaker
+* pmos did the same, but delayed the opening of the top plates past the
+* sub-adc strobe
+xn1 n1 a vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xp1 n1 a vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * the last stage, about 50 fF
 xn2 y n1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xp2 y n1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-* about 0.7 pF of reset gates and wiring
-xn3 yb y vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* about 0.7 pF of reset gates and wiring. the nmos is small, so the reset
+* closes about 0.5 ns after phi1 rises, once the sampling boosters drive their
+* gates: the top plates then move the floating bottom plates, which kicked the
+* still floating booster gates below vssa. the pmos opens the reset fast
+xn3 yb y vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xp3 yb y vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.15 as=9.28 ad=9.28 ps=64.58 pd=64.58
 cwy y vssa 10f
 cwyb yb vssa 30f
@@ -145,8 +153,7 @@ xpt m bb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42
 * no device sees more than vdda, because the capacitor only ever holds vdda.
 * wd scales the devices with the gate load, 1 for about 16 fF
 .subckt dac_boot gate input on onb vdda vssa capw=7 wd=1
-* capacitor precharge to vdda while the gate is low; the wells ride on top.
-* refills the capacitor to 15 mV within the 2.5 ns gaps of test mode
+* capacitor precharge to vdda while the gate is low; the wells ride on top
 xchg top gate vdda top sky130_fd_pr__pfet_01v8 w={wd} l=0.15 as={0.29*wd} ad={0.29*wd} ps={2*wd+0.58} pd={2*wd+0.58}
 * raises the gate in about 0.3 ns; a faster rise pulled the capacitor bottom
 * below vssa
@@ -155,9 +162,9 @@ xtg gate hold top top sky130_fd_pr__pfet_01v8 w={wd} l=0.15 as={0.29*wd} ad={0.2
 xb0 bottom onb vssa vssa sky130_fd_pr__nfet_01v8 w={wd} l=0.15 as={0.29*wd} ad={0.29*wd} ps={2*wd+0.58} pd={2*wd+0.58}
 xbi bottom gate input vssa sky130_fd_pr__nfet_01v8 w={wd} l=0.15 as={0.29*wd} ad={0.29*wd} ps={2*wd+0.58} pd={2*wd+0.58}
 
-* onb delayed by about 0.3 ns: a minimum inverter into a 4 x 4 um mim. a
-* long-channel inverter did the same, but its output was kicked 0.47 V past
-* the rails through its own gate
+* onb delayed by about 0.4 ns at ff_cold: a minimum inverter into a 4 x 4 um
+* mim. a long-channel inverter did the same, but its output was kicked 0.47 V
+* past the rails through its own gate
 xd1 late onb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xd2 late onb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
 xdc late vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -170,7 +177,7 @@ xd4 onb_late late vdda vdda sky130_fd_pr__pfet_01v8 w={wd} l=0.15 as={0.29*wd} a
 xbl bottom onb_late vssa vssa sky130_fd_pr__nfet_01v8 w={2*wd} l=0.15 as={0.58*wd} ad={0.58*wd} ps={4*wd+0.58} pd={4*wd+0.58}
 
 * gate pull-down, cascoded against the boosted gate. xgp holds the cascode
-* source at vdda while on and for 0.3 ns after on falls, so the gate first
+* source at vdda while on and for that delay after on falls, so the gate first
 * drops with the capacitor bottom and xgc never sees the boosted gate over a
 * pulled-down source
 xgc gate vdda mid vssa sky130_fd_pr__nfet_01v8 w={wd} l=0.15 as={0.29*wd} ad={0.29*wd} ps={2*wd+0.58} pd={2*wd+0.58}

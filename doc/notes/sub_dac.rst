@@ -19,10 +19,10 @@ to vrefn when pn is high. The top plates then carry
 with d1 = t0 + ... + t5 - 3, so resp drives the amplifier's inp. The sampling
 gain alpha = C_array / (C_array + C_top) is 0.985 at tt with the amplifier as
 load (sub_dac_mismatch), against about 0.9 with the 75 fF units of the first
-cut. The stage gain beta1 fitted on the chain ramp rose by 13%, from 3.81 to
-4.30 at tt and from 4.04 to 4.56 at ss_cold, more than the 5% the plan
-expected, and the largest ramp residue rose from 0.729 to 0.799 of the SAR
-range at tt and from 0.744 to 0.826 at ss_cold.
+cut. The stage gain beta1 fitted on the chain ramp rose by 12%, from 3.81 to
+4.27 at tt, 3.65 to 4.06 at ss_hot and 4.04 to 4.53 at ss_cold, more than the
+5% the plan expected. The largest ramp residue rose from 0.729 to 0.787 of the
+SAR range at tt and from 0.744 to 0.826 at ss_cold.
 
 =============  =========  ================================================
 port           direction  function
@@ -51,44 +51,54 @@ switches and their boosters are described in Mid-rail switches.
 device                         size                          reason
 =============================  ============================  ==============================================
 unit capacitor                 24 x 24 um MIM                level and PN-step matching, see Matching
-input mux                      72 um NMOS, boosted           14 to 26 ohm at ss_cold on the whole side
-sampling gate                  9 um NMOS per two units       about 125 ohm at ss_cold on one element
+input mux                      72 um NMOS, boosted           14 to 22 ohm at ss_cold and ss_hot
+sampling gate                  9 um NMOS per two units       110 to 170 ohm at ss_cold and ss_hot
 power-up PMOS                  16 um (mux), 2 um per two     the first phi1 after power-up, before the
                                units (gates)                 boosters have been precharged
 bus to vcm                     8 um NMOS, boosted by xbz     the bus rests at vcm in phi2 and in test mode
 bus keeper                     2 um NMOS on muxb             holds the bus between phi1 and phi2
-zero switch                    6 um NMOS, boosted            175 ohm at ss_cold on three units
+zero switch                    6 um NMOS, boosted            258 ohm at ss_cold, 325 ohm at ss_hot
 reference switches             24 um PMOS to vrefp, 8 um     about 1 ns on two units at ss_cold
                                NMOS to vrefn, per two units
 top-plate reset                160 um PMOS                   330 ohm at ss_cold, 6.5 ns on 19.6 pF
+top-plate driver               last stage 4 um NMOS, 32 um   opens the reset before the sub-ADC strobe,
+                               PMOS                          closes it after the boosters
 top-plate wiring               100 fF                        estimate for the 16-unit array
 bus wiring                     60 fF                         estimate across nine bottom-plate groups
 bottom-plate wiring            40 fF per two units           estimate, plates and their connections
 =============================  ============================  ==============================================
 
-The switch path from an input pin to an element's bottom plate measures 137
-to 149 ohm from 0.45 V to 1.35 V at ss_cold and 1.71 V, of which 14 to 26 ohm
-is the input mux. Its time constant, the mux on the whole side plus the
-sampling gate on its element, is 0.61 ns at mid-rail and 0.81 ns at 0.45 V,
-under the 1 ns that keeps the signal dependence of the path below -70 dB of
-distortion at 1 MHz. The 50 ohm source and the top-plate reset add about 1 ns
-and 6.5 ns at ss_cold, both linear. These resistances come from a scratch
-testbench with a DC load current on the cell (not kept in the project), run at
-ss_cold with vcmi held at 1.12 V.
+From 0.45 V to 1.35 V the switch path from an input pin to an element's
+bottom plate measures 128 to 152 ohm at ss_cold and 171 to 193 ohm at ss_hot,
+both at 1.71 V, of which 14 to 22 ohm is the input mux. Its time constant, the
+mux on the whole side plus the sampling gate on its element, is 0.55 to 0.65
+ns at ss_cold and 0.75 to 0.85 ns at ss_hot, under the 1 ns that keeps the
+signal dependence of the path below -70 dB of distortion at 1 MHz. The 50 ohm
+source and the top-plate reset add about 1 ns and 6.5 ns at ss_cold, both
+linear. These resistances come from a scratch testbench with a DC load current
+of 100 uA on the cell (not kept in the project), with vcmi held at 1.12 V; the
+table in Mid-rail switches gives every corner.
 
 The top-plate reset is a PMOS alone. vcmi sits at 1.12 V at ss_cold, where an
 NMOS of reasonable size does not conduct, and the NMOS of the first cut saw
 2.0 V from gate to drain when a residue lifted its top plate past vdda (see
-Design failures). With 330 ohm on 19.6 pF, phi1e lasts 6.9 time constants, so
-a residue of 0.17 V at the end of phi2 leaves under 0.1 LSB on the top plate
-when it opens.
+Design failures). With 330 ohm on 19.6 pF at ss_cold, phi1e lasts 6.9 time
+constants, so 0.1% of the previous residue is left when the top plate opens,
+0.12 LSB after a residue of 0.17 V. At the other corners the reset is 75 to
+118 ohm and the remainder is negligible.
 
 The reference decoupling of the top level stays at 20 pF across vrefp and
 vrefn. With the references behind 5 ohm, the reference difference at the end
 of phi2 is within 0.002 LSB of 0.8 V at every corner (sub_dac_mismatch,
 reference_settling_lsb), and the residue moves by less than 0.01 LSB over
-the last 10 ns of phi2 (phi2_drift_lsb, printed at tt). The vcmi decoupling grew from 10 pF to 40 pF, because
-vcmi takes the channel charge of the two 160 um reset switches at each phi1e.
+the last 10 ns of phi2 (phi2_drift_lsb, printed at tt).
+
+The vcmi decoupling grew from 10.8 pF to 173 pF (96 MIMs of 30 x 30 um), 4.5
+times the two arrays as before. vcmi comes from a diode stack in the bias of
+19 to 26 kOhm, and the first conversion after a testbench's operating point
+moves the charge of the top plates into it (see Design failures), so the
+decoupling sets both the size of that step and how long vcmi takes to drain
+it.
 
 Matching
 --------
@@ -104,9 +114,14 @@ mismatch draw. Two figures hold the matching, both referred to the input in
   Calibration scales the stage gain by this error, which shows as a sawtooth
   at the sub-range ends.
 
-The testbench (sub_dac_mismatch) samples the input at the centre of each
+The testbench (sub_dac_mismatch) starts 40 ns into a lead-in conversion with
+phi1 and phi1e high, so its operating point has the bottom plates on the input
+and the top plates on vcmi. It then samples the input at the centre of each
 sub-range (vin = d1 Vref/4) with pn low, then pn high at d1 = 0, then 0.1 V at
-d1 = 0 to measure alpha. The sub-DAC has its real switches and real-edged
+d1 = 0 to measure alpha, and reads each residue at the end of phi2. Raising pn
+within one phi2 would save a conversion, but that reading came out 0.025 LSB
+low, because the amplifier had not settled and its input capacitance still
+moved. The sub-DAC has its real switches and real-edged
 phases and is loaded by the residue amplifier and its bias, with the SAR
 array's 1.6 pF a side on the amplifier outputs. The residue is read on the
 top plates at the end of phi2, so the amplifier's own nonlinearity does not
@@ -126,39 +141,47 @@ Results
 
 All figures are from the schematic with estimated wire loads, from
 `signoff sim signoff/pipeline_adc.toml BENCH --corner CORNER` on this
-revision.
+revision (the mismatch rows with `--samples 30`).
 
 ==========================================  =========  ===================================
 figure                                      limit      value
 ==========================================  =========  ===================================
-level_error_lsb, mean and 3 sigma, 30       ±0.5 LSB   -0.045 to 0.035 (sigma 0.014)
+level_error_lsb, mean and 3 sigma, 30       ±0.5 LSB   -0.046 to 0.035 (sigma 0.014)
 samples at tt
-pn_step_error_lsb, mean and 3 sigma, 30     ±0.5 LSB   -0.034 to 0.032 (sigma 0.011)
+pn_step_error_lsb, mean and 3 sigma, 30     ±0.5 LSB   -0.034 to 0.033 (sigma 0.011)
 samples at tt
-reference_settling_lsb                      0.1 LSB    0.0001 (tt), 0.0011 (ss_hot),
-                                                       0.0002 (ss_cold), 0 (ff_cold)
-max_device_v (dac_stress)                   1.95 V     1.864 (tt), 1.861 (ss_hot),
-                                                       1.789 (ss_cold), 1.9499 (ff_cold)
-residue.inverse_error_lsb                   0.5 LSB    0.159 (tt), 0.174 (ss_cold)
+reference_settling_ns                       44.9 ns    5.26 (tt), 6.85 (ss_hot),
+                                                       7.51 (ss_cold), 4.30 (ff_cold)
+max_device_v (dac_stress)                   1.95 V     1.8647 (tt), 1.8595 (ss_hot),
+                                                       1.7913 (ss_cold), 1.9487 (ff_cold)
+residue.inverse_error_lsb                   0.5 LSB    0.159 (tt), 0.120 (ss_hot),
+                                                       0.178 (ss_cold), 0.190 (ff_cold)
 kickback.kickback_lsb                       0.1 LSB    0.020 (tt), 0.010 (ss_hot),
-                                                       0.038 (ss_cold), 0.022 (ff_cold)
+                                                       0.036 (ss_cold), 0.019 (ff_cold)
 ra_memory.memory_pct                        0.05%      0.0088 (tt)
-chain.sndr_db                               56 dB      58.57 (tt)
-chain.ramp_error_lsb                        1 LSB      0.916 (tt), 0.902 (ss_cold)
-chain.power_mw                              2.5 mW     1.67 (tt), 1.07 (ss_cold)
-chain.ra_peak_fraction                      0.95       0.799 (tt), 0.826 (ss_cold)
+chain.sndr_db                               56 dB      57.42 (tt)
+chain.ramp_error_lsb                        1 LSB      0.803 (tt), 0.774 (ss_hot),
+                                                       0.920 (ss_cold)
+chain.power_mw                              2.5 mW     1.680 (tt), 1.572 (ss_hot),
+                                                       1.061 (ss_cold)
+chain.ra_peak_fraction                      0.95       0.787 (tt), 0.729 (ss_hot),
+                                                       0.826 (ss_cold)
 ==========================================  =========  ===================================
 
-With the 75 fF array the chain gave 58.6 dB, a ramp error of 0.84 LSB at tt
-and 0.86 LSB at ss_cold, and 1.46 mW at tt, and the kickback was 0.010 to
-0.017 LSB. The chain at ss_cold prints no SNDR, because its sine record runs
-at tt only.
+The reference settles to 0.1 LSB within 7.6 ns of the start of phi2, and its
+difference at the end of phi2 is within 0.0002 LSB of 0.8 V at every corner
+(reference_settling_lsb). With the 75 fF array the chain gave 58.6 dB, ramp
+errors of 0.84, 0.92 and 0.86 LSB (tt, ss_hot, ss_cold) and 1.46 mW at tt, and
+the kickback was 0.010 to 0.017 LSB. The chain prints no SNDR away from tt,
+because its sine record runs at tt only. The chain was not run at ff_cold, and
+ra_memory only at tt.
 
-A sample of sub_dac_mismatch takes 7.8 to 8.3 s of ngspice CPU on this host
-(9.8 s a run with signoff's own handling, 303 s for the 31 runs at tt), and
-dac_stress about 10 s of ngspice and 1.7 s of Tcl post-processing a corner.
-The reference figure is exactly 0 at ff_cold, because the references settle
-behind 5 ohm with a time constant of 0.2 ns.
+A sample of sub_dac_mismatch takes 9.9 to 12.5 s of ngspice CPU at tt on this
+host under the load of three parallel runs (364 s of CPU for the 31 runs of
+`--samples 30`, 11.7 s a run with signoff's own handling), and dac_stress
+about 10 s of ngspice and 1.7 s of Tcl post-processing a corner. The CPU time
+of a run on this shared host moved by up to 40% with the load of other jobs,
+so a quiet host is needed to time the 10 s limit of a mismatch sample.
 
 Design failures
 ---------------
@@ -172,7 +195,8 @@ is in Mid-rail switches.
 With the 24 x 24 um units and a 48 um input mux with 7 um sampling gates, the
 switch path measured 30 to 43 ohm in the mux and 176 to 211 ohm in all at
 ss_cold, a time constant of 1.25 ns at mid-rail (scratch testbench). The mux
-became 72 um and the gates 9 um, which gives 0.81 ns at worst.
+became 72 um and the gates 9 um, which gives 0.65 ns at ss_cold and 0.85 ns
+at ss_hot at worst.
 
 The device stress testbench (dac_stress) gave 2.35 V at ff_cold on the first
 sized cut. Its failures and their fixes are listed in Mid-rail switches,
@@ -180,5 +204,34 @@ Design failures. The last of them, the top-plate NMOS, gave 2.0 V from gate
 to drain at ss_hot: with vinp at vdda and vinn at vssa the residue lifts resp
 past vdda (with d1 = 3 the top plate of array a rises by about 0.6 V above
 vcmi), and that NMOS holds its gate at vssa in phi2. The reset is now a PMOS
-alone, which sees 0.3 V there. The amplifier's input devices see the same top
-plate, and their stress was not checked here.
+alone, whose gate sits at vdda in phi2. The amplifier's input devices see the
+same top plate, and their stress was not checked here.
+
+The residue testbench then gave 1.34 LSB at ss_hot (`signoff sim
+signoff/pipeline_adc.toml residue --corner ss_hot`). The testbench starts its
+phases mid-edge at t = 0, so the operating point is solved with phi1e at half
+the supply. With the NMOS gone no reset switch conducted there, and the
+floating top plates settled at 1.59 V against vcmi at 1.36 V. The first phi1
+shared that charge with the 40 pF of vcmi and lifted vcmi by 100 mV, and the
+bias drained it over more than 4 us (1.464 V falling to 1.380 V over the 40
+conversions), so the amplifier's input common mode drifted through the whole
+ramp. With 10 pF of vcmi decoupling the error was 2.73 LSB. The first stage of
+the top-plate driver now switches near 0.65 V, so the reset conducts at the
+operating point, the top plates start at vcmi and vcmi moves by under 2 mV.
+The error is 0.120 LSB. A first version of that stage with a weak PMOS
+delayed the opening of the reset to 0.67 ns after phi1e at ss_cold, past the
+sub-ADC strobe at 0.53 ns, and was replaced by one with a strong NMOS.
+
+The chain testbench at tt then gave 51.1 dB and a ramp error of 1.67 LSB with
+40 pF at vcmi (`signoff sim signoff/pipeline_adc.toml chain --corner tt`). Its
+logic bridges hold every phase at half the supply at the operating point, and
+the first conversions move the bottom plates from there to the input while
+the top plates sit on vcmi. A copy of the testbench that also recorded vcmi
+showed it at 1.39 V at the operating point, 1.62 V at 60 ns and 1.30 V only
+at 5 us, so the amplifier's input common mode drifted through the whole ramp
+and sine. The same copy with the earlier top-plate driver, which gave 58.6 dB,
+showed the same kind of excursion (1.28 V, 1.47 V at 60 ns, 1.29 V at 5 us),
+so that figure also stood on the start-up transient. With 173 pF the chain
+gives 57.4 dB and 0.80 LSB at tt, 0.77 LSB at ss_hot and 0.92 LSB at ss_cold. vcmi still needs several microseconds to
+recover from a step of this kind, and a stronger vcmi drive in the bias
+would remove it.

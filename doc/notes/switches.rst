@@ -35,10 +35,10 @@ transmission gate in parallel, which carries it until then.
 The sub-DAC booster adds three things for its edges, because its switches are
 large and its inputs reach the rails:
 
-- A copy of onb delayed by about 0.3 ns (onb_late, a minimum inverter into a
-  4 x 4 um MIM and a second inverter) keeps the capacitor bottom at vssa
-  through xbl after the clock rises, until the gate has taken its charge and
-  the bottom-to-source NMOS conducts.
+- A copy of onb delayed by about 0.4 ns at ff_cold (onb_late, a minimum
+  inverter into a 4 x 4 um MIM and a second inverter) keeps the capacitor
+  bottom at vssa through xbl after the clock rises, until the gate has taken
+  its charge and the bottom-to-source NMOS conducts.
 - The cascode source (mid) is held at vdda by xgp while the clock is high and
   for that delay after it falls, and the pull-down xg0 is a quarter of the
   main devices. At turn-off the capacitor bottom falls first, so the gate
@@ -88,9 +88,14 @@ because the top plate opens first.
 
 The top-plate switch carries vcmi, which is 1.12 V at ss_cold and 1.36 V at
 ss_hot. It is a 160 um PMOS alone (330 ohm at ss_cold), so the top plates
-return to vcmi within phi1e to 0.1 LSB, and its injected charge does not
-depend on the input. Its gate is driven by a three-stage driver whose last
-stage is 16 um and 32 um.
+return to vcmi within phi1e to 0.1% of the previous residue, and its injected
+charge does not depend on the input. Its gate (seb) is driven by a three-stage
+driver. The last stage's 32 um PMOS opens the reset 0.27 ns after phi1e falls
+at ss_cold and 0.16 ns at ff_cold (seb through half the supply), before the
+sub-ADC strobe. Its 4 um NMOS closes the reset 0.26 ns and 0.19 ns after phi1
+rises, once the sampling boosters drive their gates. The first stage's NMOS is
+twice its PMOS, so that a phi1e held mid-rail at the operating point turns the
+reset on.
 
 The steering gates of each element (dac_steer) are NANDs twice the minimum and
 NORs four times the minimum. Each has a tie on its stack node: an NMOS from the
@@ -173,11 +178,11 @@ were not run on this revision.
 ==============================  ======  =======  ======  =======
 testbench figure                tt      ss_cold  ss_hot  ff_cold
 ==============================  ======  =======  ======  =======
-residue.inverse_error_lsb       0.159   0.174
-residue.test_d1_max             0       0
+residue.inverse_error_lsb       0.159   0.178    0.120   0.190
+residue.test_d1_max             0       0        0       0
 ra_memory.memory_pct            0.0088
-kickback.kickback_lsb           0.020   0.038    0.010   0.022
-dac_stress.max_device_v         1.864   1.789    1.861   1.950
+kickback.kickback_lsb           0.020   0.036    0.010   0.019
+dac_stress.max_device_v         1.865   1.791    1.860   1.949
 ==============================  ======  =======  ======  =======
 
 With the 75 fF array the residue error was 0.142, 0.159, 0.140 and 0.187 LSB
@@ -253,18 +258,24 @@ figure   cause                                           fix
 1.99 V   the buses floated from the end of phi1 to       a 2 um keeper to vcm on muxb
          phi2 and were kicked to -0.1 V with an input
          at 0 V
-1.98 V   mux, tp, zero and zerob were kicked 80 mV past  4 x 4 um MIM on each, clock gates four times
-         the rails through the gates' own overlap; the   the minimum
+1.98 V   mux, tp, zero and zerob were kicked 80 mV past  4 x 4 um MIM on each, clock NANDs and
+         the rails through the gates' own overlap; the   inverters four times the minimum
          gate node and mid were kicked below vssa at     6 x 6 um MIM on mid, 3 x 3 um on hold
          turn-on
 2.00 V   the top-plate NMOS at ss_hot, with a top plate  the top-plate reset is a PMOS alone
          lifted past vdda by the residue of a rail input
+1.96 V   the reset, closed by a faster driver, moved     the reset's closing edge is slowed by a 4 um
+         the top plates and with them the floating       NMOS in the driver's last stage
+         bottom plates at the start of phi1, and these
+         kicked the sampling booster gates below vssa
 =======  ==============================================  ================================================
 
-Two changes made it worse and were taken back: clock gates eight times the
-minimum (2.01 V, their faster edges kicked zerob) and NOR stack ties as wide
-as the stack (2.01 V). The figure is now 1.9499 V at ff_cold, 1.864 V at tt, 1.861 V at ss_hot and
-1.789 V at ss_cold. What remains near
-1.95 V is the overshoot of logic nodes on fast edges (selb, the booster
-clocks and mid), 50 to 60 mV past the rails, so the margin at ff_cold is
-small.
+Three changes made it worse and were taken back: clock gates eight times the
+minimum (2.01 V, their faster edges kicked zerob), NOR stack ties as wide as
+the stack (2.01 V), and an 8 x 8 um MIM on mid, which the gate charges through
+the cascode at turn-on and which let the capacitor bottom of xbz fall to
+-0.14 V at tt. The figure is now 1.9487 V at ff_cold, 1.8647 V at tt, 1.8595 V
+at ss_hot and 1.7913 V at ss_cold. What remains near 1.95 V at ff_cold is
+the overshoot of logic nodes on fast edges, 50 to 60 mV past the rails (the
+first stage of the top-plate driver, selb, the booster clocks and mid), so the
+margin there is 1.3 mV.
