@@ -21,8 +21,9 @@ gain alpha = C_array / (C_array + C_top) is 0.985 at tt with the amplifier as
 load (sub_dac_mismatch), against about 0.9 with the 75 fF units of the first
 cut. The stage gain beta1 fitted on the chain ramp rose by 12%, from 3.81 to
 4.27 at tt, 3.65 to 4.06 at ss_hot and 4.04 to 4.53 at ss_cold, more than the
-5% the plan expected. The largest ramp residue rose from 0.729 to 0.787 of the
-SAR range at tt and from 0.744 to 0.826 at ss_cold.
+5% the plan expected, and 3.98 to 4.56 at ff_cold. The largest ramp residue
+rose from 0.729 to 0.787 of the SAR range at tt, from 0.744 to 0.826 at
+ss_cold and from 0.760 to 0.854 at ff_cold.
 
 =============  =========  ================================================
 port           direction  function
@@ -161,11 +162,11 @@ kickback.kickback_lsb                       0.1 LSB    0.020 (tt), 0.010 (ss_hot
 ra_memory.memory_pct                        0.05%      0.0088 (tt)
 chain.sndr_db                               56 dB      57.42 (tt)
 chain.ramp_error_lsb                        1 LSB      0.803 (tt), 0.774 (ss_hot),
-                                                       0.920 (ss_cold)
+                                                       0.920 (ss_cold), 0.917 (ff_cold)
 chain.power_mw                              2.5 mW     1.680 (tt), 1.572 (ss_hot),
-                                                       1.061 (ss_cold)
+                                                       1.061 (ss_cold), 1.732 (ff_cold)
 chain.ra_peak_fraction                      0.95       0.787 (tt), 0.729 (ss_hot),
-                                                       0.826 (ss_cold)
+                                                       0.826 (ss_cold), 0.854 (ff_cold)
 ==========================================  =========  ===================================
 
 The reference settles to 0.1 LSB within 7.6 ns of the start of phi2, and its
@@ -173,8 +174,8 @@ difference at the end of phi2 is within 0.0002 LSB of 0.8 V at every corner
 (reference_settling_lsb). With the 75 fF array the chain gave 58.6 dB, ramp
 errors of 0.84, 0.92 and 0.86 LSB (tt, ss_hot, ss_cold) and 1.46 mW at tt, and
 the kickback was 0.010 to 0.017 LSB. The chain prints no SNDR away from tt,
-because its sine record runs at tt only. The chain was not run at ff_cold, and
-ra_memory only at tt.
+because its sine record runs at tt only. ra_memory was run at tt only; its
+testbench has no sub-DAC.
 
 A sample of sub_dac_mismatch takes 9.9 to 12.5 s of ngspice CPU at tt on this
 host under the load of three parallel runs (364 s of CPU for the 31 runs of
