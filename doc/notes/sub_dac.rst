@@ -19,11 +19,11 @@ to vrefn when pn is high. The top plates then carry
 with d1 = t0 + ... + t5 - 3, so resp drives the amplifier's inp. The sampling
 gain alpha = C_array / (C_array + C_top) is 0.985 at tt with the amplifier as
 load (sub_dac_mismatch), against about 0.9 with the 75 fF units of the first
-cut. The stage gain beta1 fitted on the chain ramp rose by 12%, from 3.81 to
-4.27 at tt, 3.65 to 4.06 at ss_hot and 4.04 to 4.53 at ss_cold, more than the
-5% the plan expected, and 3.98 to 4.56 at ff_cold. The largest ramp residue
-rose from 0.729 to 0.787 of the SAR range at tt, from 0.744 to 0.826 at
-ss_cold and from 0.760 to 0.854 at ff_cold.
+cut. The stage gain beta1 fitted on the chain ramp rose by 11 to 15%, more
+than the 5% the plan expected: from 3.81 to 4.27 at tt, 3.65 to 4.06 at
+ss_hot, 4.04 to 4.53 at ss_cold and 3.98 to 4.56 at ff_cold. The largest ramp
+residue rose from 0.729 to 0.787 of the SAR range at tt, from 0.744 to 0.826
+at ss_cold and from 0.760 to 0.854 at ff_cold.
 
 =============  =========  ================================================
 port           direction  function
