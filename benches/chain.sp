@@ -1,7 +1,7 @@
 whole converter at transistor level, sequencer in d_cosim, pn running
 .include $ROOT/cells/pipeline_adc.spice
 
-.param period=100n nlead=2 nramp=16 nsine=32 vfs=0.7 vover=0.84
+.param period=100n nlead=2 nramp=16 nsine=32 vfs=0.7 vover=0.84 vrec=0.35
 .param tramp0={nlead*period} tramp1={(nlead+nramp)*period} tsine={tramp1}
 .param amplitude={0.7*10**(-1/20)} fin={3/32/period}
 
@@ -17,16 +17,22 @@ rrn vrefn_s vrefn 5
 vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 
-* ramp over the full scale, a sine at -1 dBFS (three whole cycles), then one
-* conversion at +1.05 vref and one at -1.05 vref; each side behind 50 ohm.
-* the overrange conversions come last because the cmfb takes about two
-* conversions to recover from them
+* ramp over the full scale, a sine at -1 dBFS (three whole cycles), then six
+* conversions: -vrec, +1.05 vref, -vrec, +vrec, -1.05 vref, +vrec; each side behind
+* 50 ohm. an in-range conversion right after each overrange one shows the recovery
+* from overload, against the same input converted after an in-range one
 vrampp rp vcm_s pwl(0 {-vfs/2} {tramp0} {-vfs/2} {tramp1} {vfs/2} {tramp1+1n} 0)
 vrampn rn vcm_s pwl(0 {vfs/2} {tramp0} {vfs/2} {tramp1} {-vfs/2} {tramp1+1n} 0)
-voverp op rp pwl(0 0 {tover} 0 {tover+1n} {vover/2} {tover+period} {vover/2}
-+ {tover+period+1n} {-vover/2} {tover+2*period} {-vover/2} {tover+2*period+1n} 0)
-vovern on rn pwl(0 0 {tover} 0 {tover+1n} {-vover/2} {tover+period} {-vover/2}
-+ {tover+period+1n} {vover/2} {tover+2*period} {vover/2} {tover+2*period+1n} 0)
+voverp op rp pwl(0 0 {tover} 0 {tover+1n} {-vrec/2} {tover+period} {-vrec/2}
++ {tover+period+1n} {vover/2} {tover+2*period} {vover/2} {tover+2*period+1n} {-vrec/2}
++ {tover+3*period} {-vrec/2} {tover+3*period+1n} {vrec/2} {tover+4*period} {vrec/2}
++ {tover+4*period+1n} {-vover/2} {tover+5*period} {-vover/2} {tover+5*period+1n} {vrec/2}
++ {tover+6*period} {vrec/2} {tover+6*period+1n} 0)
+vovern on rn pwl(0 0 {tover} 0 {tover+1n} {vrec/2} {tover+period} {vrec/2}
++ {tover+period+1n} {-vover/2} {tover+2*period} {-vover/2} {tover+2*period+1n} {vrec/2}
++ {tover+3*period} {vrec/2} {tover+3*period+1n} {-vrec/2} {tover+4*period} {-vrec/2}
++ {tover+4*period+1n} {vover/2} {tover+5*period} {vover/2} {tover+5*period+1n} {-vrec/2}
++ {tover+6*period} {-vrec/2} {tover+6*period+1n} 0)
 bsinep vinp_s op v={time >= tsine && time < tover ? amplitude/2*sin(2*pi*fin*(time-tsine)) : 0}
 bsinen vinn_s on v={time >= tsine && time < tover ? -amplitude/2*sin(2*pi*fin*(time-tsine)) : 0}
 rip vinp_s vinp 50
@@ -70,6 +76,7 @@ vpar_tsine par_tsine 0 {tsine}
 vpar_tover par_tover 0 {tover}
 vpar_vfs par_vfs 0 {vfs}
 vpar_vover par_vover 0 {vover}
+vpar_vrec par_vrec 0 {vrec}
 vpar_amplitude par_amplitude 0 {amplitude}
 vpar_fin par_fin 0 {fin}
 vpar_period par_period 0 {period}
@@ -91,12 +98,13 @@ let tsine = @vpar_tsine[dc]
 let tover = @vpar_tover[dc]
 let vfs = @vpar_vfs[dc]
 let vover = @vpar_vover[dc]
+let vrec = @vpar_vrec[dc]
 let amplitude = @vpar_amplitude[dc]
 let fin = @vpar_fin[dc]
 let sine_record = @vpar_sine_record[dc]
 
 * a conversion is recorded about 1.1 periods after its sample
-let tstop = tover + 3*period
+let tstop = tover + 7*period
 
 save i(vdd) i(vrp) i(vrn) i(vcm)
 tran 1n $&tstop
@@ -105,7 +113,7 @@ let power = -(supply*i(vdd) + 1.3*i(vrp) + 0.5*i(vrn) + 0.9*i(vcm))
 let pmean = 1e30
 meas tran pmean avg power from=200n to=$&tstop
 let pmw = pmean*1e3
-echo "tramp0 tramp1 tsine tover vfs vover amplitude fin supply power_mw sine_record" > chain_stimulus.txt
-echo "$&tramp0 $&tramp1 $&tsine $&tover $&vfs $&vover $&amplitude $&fin $&supply $&pmw $&sine_record" >> chain_stimulus.txt
+echo "tramp0 tramp1 tsine tover vfs vover vrec amplitude fin supply power_mw sine_record" > chain_stimulus.txt
+echo "$&tramp0 $&tramp1 $&tsine $&tover $&vfs $&vover $&vrec $&amplitude $&fin $&supply $&pmw $&sine_record" >> chain_stimulus.txt
 .endc
 .end

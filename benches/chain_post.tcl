@@ -7,13 +7,13 @@ source [file join $root scripts samples.tcl]
 source [file join $root scripts reconstruct.tcl]
 
 set folder $::env(SIGNOFF_DIR)
-set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 11] 0]
-lassign $stimulus tramp0 tramp1 tsine tover vfs vover amplitude fin supply power_mw sine_record
+set stimulus [lindex [samples::read [file join $folder chain_stimulus.txt] 12] 0]
+lassign $stimulus tramp0 tramp1 tsine tover vfs vover vrec amplitude fin supply power_mw sine_record
 set records [samples::read [file join $folder chain_record.txt] 5]
 
 # differential source voltage at a sampling instant
 proc source_voltage {time} {
-    global tramp0 tramp1 tsine tover vfs vover amplitude fin
+    global tramp0 tramp1 tsine tover vfs vover vrec amplitude fin
     if {$time < $tramp0} {
         return [expr {-$vfs}]
     }
@@ -23,17 +23,30 @@ proc source_voltage {time} {
     if {$time < $tover} {
         return [expr {$amplitude * sin(2.0 * acos(-1) * $fin * ($time - $tsine))}]
     }
-    if {$time < $tover + 100e-9} {
-        return $vover
+    set step [expr {int(floor(($time - $tover) / 100e-9))}]
+    switch -- $step {
+        0 - 2 {return [expr {-$vrec}]}
+        1 {return $vover}
+        3 - 5 {return $vrec}
+        4 {return [expr {-$vover}]}
     }
-    return [expr {-$vover}]
+    return 0.0
+}
+
+# the conversions after tover: reference, overrange, recovery, twice
+proc segment {time} {
+    global tover
+    set step [expr {int(floor(($time - $tover) / 100e-9))}]
+    return [lindex {reference over recover reference over recover} $step]
 }
 
 # the sub-dac top plate opens about 0.15 ns after the logic's phi1e edge
 set aperture 0.15e-9
 
-# lead-in conversions are left out; then ramp, sine and overrange
+# lead-in conversions are left out; then ramp, sine, and the overload segment
 set over {}
+set recover {}
+set reference {}
 set ramp {}
 set sine {}
 set sine_times {}
@@ -51,7 +64,11 @@ foreach record $records {
             lappend sine_times $time
         }
     } else {
-        lappend over $sample
+        switch -- [segment $time] {
+            over {lappend over $sample}
+            recover {lappend recover $sample}
+            reference {lappend reference $sample}
+        }
     }
 }
 
@@ -78,8 +95,9 @@ puts "ramp_samples = [llength $ramp]"
 puts "power_mw = [format %.4f $power_mw]"
 
 # beyond full scale the output must sit at the end code of its sign
-if {[llength $over] < 2} {
-    puts stderr "chain: [llength $over] overrange conversions, expected at least 2"
+if {[llength $over] != 2 || [llength $recover] != 2 || [llength $reference] != 2} {
+    puts stderr "chain: [llength $reference] reference, [llength $over] overrange and\
+        [llength $recover] recovery conversions, expected two each"
     exit 1
 }
 set unsaturated 0
@@ -92,6 +110,35 @@ foreach sample $over {
     }
 }
 puts "overrange_unsaturated = $unsaturated"
+
+# the in-range conversion right after each overrange one, against the same input
+# converted after an in-range one; both are read through the ramp's inverse and left
+# unrounded. the line fitted to the ramp is not the reference: a held input converts
+# 0.5 to 2.4 lsb off that line, as if the ramp were sampled a few ns late
+set lsb [expr {1.4 / 1024}]
+set inverse [dict get $fit inverse]
+set worst 0.0
+foreach after $recover before $reference {
+    lassign $after vin d1 pn code
+    lassign $before vin_reference d1_reference pn_reference code_reference
+    if {$vin != $vin_reference} {
+        puts stderr "chain: recovery at $vin V against a reference at $vin_reference V"
+        exit 1
+    }
+    set error [expr {[reconstruct::estimate $inverse $d1 $pn $code]
+        - [reconstruct::estimate $inverse $d1_reference $pn_reference $code_reference]}]
+    set worst [expr {max($worst, abs($error) / $lsb)}]
+}
+puts "overload_error_lsb = [format %.4f $worst]"
+
+# a held input against the line fitted to the ramp, for the record
+set static 0.0
+foreach sample $reference {
+    lassign $sample vin d1 pn code
+    set expected [expr {[dict get $fit offset] + [dict get $fit gain] * $vin}]
+    set static [expr {max($static, abs([reconstruct::estimate $inverse $d1 $pn $code] - $expected) / $lsb)}]
+}
+puts "held_input_offset_lsb = [format %.4f $static]"
 
 if {$sine_record > 0.5} {
     if {[llength $sine] != 32} {

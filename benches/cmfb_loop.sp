@@ -37,12 +37,31 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
-let sink = (@m.xdut.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsn.msky130_fd_pr__nfet_01v8[id]) / 2
-let source = (abs(@m.xdut.xip.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xin.msky130_fd_pr__pfet_01v8[id])) / 2
-let injector_ua = (source - sink) * 1e6
+* injector and sink of each side; the sink is the driven device and its floor
+let source_p = abs(@m.xdut.xip.msky130_fd_pr__pfet_01v8[id])
+let source_n = abs(@m.xdut.xin.msky130_fd_pr__pfet_01v8[id])
+let sink_p = @m.xdut.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xfp.msky130_fd_pr__nfet_01v8[id]
+let sink_n = @m.xdut.xsn.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xfn.msky130_fd_pr__nfet_01v8[id]
+let weaker = source_p
+if source_n < weaker
+  let weaker = source_n
+end
+if sink_p < weaker
+  let weaker = sink_p
+end
+if sink_n < weaker
+  let weaker = sink_n
+end
+let weaker_side_ua = weaker * 1e6
+let injector_ua = (source_p + source_n) / 2 * 1e6
+let sink_ua = (sink_p + sink_n) / 2 * 1e6
 let output_cm = (v(outp) + v(outn)) / 2
+let output_cm_error_mv = (output_cm - v(vcmo)) * 1e3
 echo "injector_ua = $&injector_ua"
+echo "sink_ua = $&sink_ua"
+echo "weaker_side_ua = $&weaker_side_ua"
 echo "output_cm_v = $&output_cm"
+echo "output_cm_error_mv = $&output_cm_error_mv"
 
 save v(outp) v(outn) v(xdut.cms)
 ac dec 20 1k 1g

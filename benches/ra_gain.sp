@@ -28,6 +28,9 @@ xdut vdda 0 inp inn outp outn nbias vcmo residue_amp
 vsample sample_s 0 dc {vdd} pwl(0 0 4n 0 4.1n {vdd})
 rsample sample_s sample 50
 xsar vdda 0 outp outn vrefp vrefn vcm sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topp topn sar_cdac
+* the top plates float while sample is low, and in operation they return holding about
+* the output common mode of the last residue; without this they leak to 1.55 V
+.ic v(topp)=1.14 v(topn)=1.14
 
 .control
 set num_threads=1

@@ -17,13 +17,18 @@ proc reconstruct::stage_input {vin d1 pn} {
     return [expr {$vin - $d1 * $vref / 4.0 + $pn * $vref / 16.0}]
 }
 
-# output in volts, rounded to 10 bits of 1.4 V and saturated
-proc reconstruct::output {inverse d1 pn code} {
+# input estimate in volts, before rounding
+proc reconstruct::estimate {inverse d1 pn code} {
     variable vref
-    variable lsb
     variable inverse_powers
     set x [polyfit::eval $inverse $inverse_powers [residue $code]]
-    set volts [expr {$d1 * $vref / 4.0 - $pn * $vref / 16.0 + $x}]
+    return [expr {$d1 * $vref / 4.0 - $pn * $vref / 16.0 + $x}]
+}
+
+# output in volts, rounded to 10 bits of 1.4 V and saturated
+proc reconstruct::output {inverse d1 pn code} {
+    variable lsb
+    set volts [estimate $inverse $d1 $pn $code]
     set level [expr {int(floor($volts / $lsb))}]
     set level [expr {max(-512, min(511, $level))}]
     return [expr {($level + 0.5) * $lsb}]

@@ -2,13 +2,14 @@ Bias
 ====
 
 The bias block is a beta multiplier with K = 4 on a 7.5 kOhm res_high_po. The
-reference device (1.2 x 1 um) carries the core current and gives nbias, and
-four separate units of the same size form the K device. A 40 x 2 um PMOS
-mirror closes the loop and gives pbias. The PMOS threshold is near 1 V in
-this kit, so the mirror is wide enough to leave the NMOS drains in saturation
-at 1.71 V. The core runs at a current density that puts the reference device
-at gm/Id of 4.8 at tt and 8.0 at ss_cold, and the residue amplifier copies
-that density.
+reference device (7.2 x 6 um) carries the core current and gives nbias, and
+four separate units of the same size form the K device. The reference has the
+W/L of the 1.2 x 1 um device it replaced at 36 times its area, so it sits in
+strong inversion with the area that the tail matching needs. A PMOS mirror of
+28 x 5.6 um closes the loop and gives pbias. Its W/L of 5 leaves the NMOS
+drains in saturation at 1.71 V, where the PMOS threshold is near 1 V, and its
+area keeps the mirror's mismatch out of the tail spread. The core current is
+20.4 uA at tt and 11.7 uA at ss_cold.
 
 Ports
 -----
@@ -17,71 +18,119 @@ Ports
 port         direction  function
 ===========  =========  ======================================================
 vdda, vssa   supply     1.8 V analog supply
-nbias        output     gate of the NMOS reference device, 0.93 to 1.03 V
-pbias        output     gate of the PMOS mirror, one core current per 40 x 2 um
-vcmi         output     residue amplifier input common mode, 1.12 to 1.36 V
+nbias        output     gate of the NMOS reference device
+pbias        output     gate of the PMOS mirror, one core current per
+                        28 x 5.6 um
+vcmi         output     residue amplifier input common mode, 1.13 to 1.36 V,
+                        buffered
 vcmo         output     common-mode target of the residue amplifier, 1.11 to
                         1.17 V
 ===========  =========  ======================================================
 
-vcmi comes from a copy of the core current through a diode at the pair's
-density, whose source sits on an 11 kOhm resistor. Its source voltage is the
-headroom left to the residue amplifier's tail (0.26 V at tt, 0.19 V at
-ss_cold), and the raised source gives the diode the same body effect as the
-pair. Its output resistance is 19 to 26 kOhm, and the top level decouples it
-with 10 pF. vcmo is a divider of 80 and 33 kOhm from vdda onto a diode at
-8 uA, which varies less over the corners than a diode and resistor fed by the
-core current. Its output resistance is 25 to 36 kOhm and it drives one gate.
+vcmi
+----
+
+A copy of the core current flows through a 1.2 x 1 um diode, whose source sits
+on a 14.7 kOhm resistor, and sets the reference vref. The diode runs near the
+residue amplifier pair's current per square, with its source raised like the
+pair's, so vref is one pair Vgs above the tail headroom. The resistor sets that
+headroom to 0.17 V at ss_cold and 0.25 V at tt.
+
+The reference stack has about 20 kOhm of output resistance, and the sub-DAC
+top plates, about 19 pF a side with the larger array, return to vcmi in every
+phi1. A unity-gain OTA therefore buffers vref onto vcmi: an NMOS pair of
+20 x 1 um in weak inversion, a PMOS mirror of 80 x 1 um and a tail of about
+three core currents (64 uA at tt, 30 uA at ss_cold). Its output resistance is
+about 1/gm of the pair. The wide mirror keeps the pair saturated at ss_hot,
+where vref is highest. The buffer assumes the top level's vcmi decoupling of
+10 pF of MIM, which also makes its dominant pole. vcmi sits 5 to 17 mV below
+vref, the offset of the buffer with its pair at unequal drain voltages.
+
+bias_startup holds the recovery. With vcmi loaded by 10 pF and by 38 pF of top
+plates switched on in phi1 (45 ns of each 100 ns), a charge of 1.44 pC is drawn
+at the start of a phi1 and returned a microsecond later. The testbench prints
+the share of the resulting 46 mV step that is left 100 ns later, the worse of
+the two signs. The row vcmi_recovery holds it at 10% at most. The diode stack
+alone left about 75% after one conversion.
+
+vcmo is a divider of 80 and 33 kOhm from vdda onto a diode at 8 uA, which
+varies less over the corners than a diode and resistor fed by the core
+current. It drives the gate of the CMFB amplifier only.
 
 Start-up
 --------
 
 A long PMOS (0.42 x 20 um) pulls a start node up while the core is off, and
 an NMOS on that node pulls pbias down until current flows. Once nbias rises,
-an NMOS from nbias holds the start node at 3 to 4 mV, and the injector then
-carries under 2 pA. The pull-up draws 0.4 to 0.8 uA for good.
+an NMOS from nbias holds the start node at a few mV, and the injector then
+carries a few pA. The pull-up draws 0.4 to 0.8 uA for good.
 
 In simulation the core also starts from the supply ramp alone, so the
 bias_startup testbench has a third run. nbias is held at ground through a
 fast ramp and released at 1.1 us, and only the start-up circuit can then turn
-the core on. Without the injector the core stays at 60 pA.
+the core on.
+
+The start-up time runs from the end of the ramp (or the release) until the core
+current is within 10% of the design current and the injector carries under 1%
+of it, held to the end of the record. The design currents are the DC operating
+points of each corner and of the crossings below, and the testbench fails at
+any other condition. A core still outside these bounds at the end of the
+record prints the record length, so a held-on injector fails the row on a
+figure. The fault startup_held_on (the pull-down gate tied to vssa) gives 20 us
+at tt.
 
 Results
 -------
 
 Figures are from the schematic, by `signoff sim signoff/pipeline_adc.toml
 bias_startup --corner CORNER`, with the residue amplifier, 10 pF on vcmi and
-1.6 pF on each amplifier output as load. The start-up time runs from the end
-of the ramp (or the release) until the core current is within 10% of the
-design current in the table and the injector carries under 1% of it, held to
-the end of the record. The slow ramp lasts 10 us, the fast ramp 10 ns. A
-current already within 10% at the end of the ramp counts as 0.
+1.6 pF on each amplifier output as load. The slow ramp lasts 10 us, the fast
+ramp 10 ns. A current within 10% at the end of the ramp counts as 0.
 
-========  ===========  =====  =====  =====  =========  =========  =========
-corner    design core  vcmi   vcmo   drawn  slow ramp  fast ramp  release
-          current uA   V      V      uA     us         us         us
-========  ===========  =====  =====  =====  =========  =========  =========
-tt        22.09        1.281  1.141  75     0          0.063      0.050
-ss_hot    21.90        1.364  1.112  73     0          0.061      0.055
-ss_cold   13.15        1.119  1.135  47     0          0.068      0.065
-ff_cold   20.99        1.174  1.172  74     0          0.047      0.049
-========  ===========  =====  =====  =====  =========  =========  =========
+========  ===========  =====  =====  =========  =========  =========  ========
+corner    design core  vref   vcmi   slow ramp  fast ramp  release    vcmi
+          current uA   V      V      us         us         us         left %
+========  ===========  =====  =====  =========  =========  =========  ========
+tt        20.44        1.329  1.322  0          0.241      0.221      2.53
+ss_hot    19.07        1.374  1.357  0          0.190      0.181      5.49
+ss_cold   11.70        1.137  1.131  0          0.312      0.281      8.39
+ff_cold   19.80        1.221  1.217  0          0.236      0.217      1.78
+========  ===========  =====  =====  =========  =========  =========  ========
 
-The design currents are the DC operating points at each corner, so the
-testbench fails at any other corner. At ff, 85 C and 1.71 V the core settles
-at 34 uA with the injector at 5 pA, and at ss with 1.89 V at both
-temperatures it starts within 0.08 us.
+The bias block draws 134 uA at tt: 41 uA in the core, 20 uA in the vref
+stack, 64 uA in the buffer, 8 uA in the vcmo divider and the start-up pull-up.
+The tail spread, held by the amplifier's ra_dc testbench, is in the residue
+amplifier note.
 
 Design failures
 ---------------
 
-The second transient of bias_startup, after reset, wrote a constant core
-current, because reset clears the list of saved device currents. The save is
-now repeated after each reset.
+The first revision's reference and K units were 1.2 x 1 um, with 0.165 V
+across R_B, and the tail mirror started from a 0.6 x 1 um device. Over 30
+samples at ss_cold the amplifier tail spread 12%. With 3.6 x 3 um units (ten
+times the area) ra_dc gave a sigma of 3.5% of the mean at ss_cold. Runs with
+one group of devices enlarged at a time showed the reference, K units and tail
+mirror input together as the largest part (2.9%) and the core PMOS mirror as
+the next. With 7.2 x 6 um units and a 14.4 x 6 um mirror input the spread fell
+to 2.4%, and with the PMOS mirror at 28 x 5.6 um it is 2.6% (`signoff sim
+signoff/pipeline_adc.toml ra_dc --corner ss_cold --samples 30`). A 40 x 8 um
+PMOS mirror gave 2.0%, but its 8 pF on pbias slowed the core's settling after
+start-up to about 1 us, and a 20 x 8 um one (W/L 2.5) left the K units near
+triode at ss_hot and cut the core current there by 14%.
 
-The supply ramps started the core in every case even with the injector tied
-off, so the two ramps alone could not show that the start-up circuit works.
-The release run was added.
+With larger devices the core settled slowly after the chain testbench's start,
+whose operating point fails and begins from a transient one. vcmi reached its
+level only after 1.5 us, and the first ramp conversions saw a gain 1 to 2%
+high, and that run gave 55.6 dB of SNDR at tt against 57.2 dB now. The buffer tail and the floor
+sinks of the amplifier, which need no matching, now use short devices that
+load nbias little, and the PMOS mirror has 157 um2 rather than 320 um2.
 
-The first pull-up, 0.42 x 8 um, drew 1.4 uA at tt and 2 uA at ff_cold, which
-is more than the start node needs. It is now 20 um long.
+The vcmi diode first copied the 3.6 x 3 um reference. Its gate-source voltage
+fell by about 40 mV against the 1.2 x 1 um diode of the first revision, and the
+tail headroom at ss_cold fell to 0.11 V. The diode is the 1.2 x 1 um device
+again, and its resistor is 14.7 kOhm, because the amplifier's pair now runs at
+a higher current per square.
+
+A source follower cannot buffer vcmi: an NMOS follower would need its gate
+near 2 V, and a PMOS follower would need its gate at vcmi less a PMOS Vsg,
+which is about 0 V at ss_cold. The buffer is an OTA for that reason.

@@ -12,7 +12,9 @@ segment                  samples     purpose
 -0.7 V                   2           start-up, left out
 ramp -0.7 V to +0.7 V    16          residue fit (beta0 to beta5), ramp error
 sine, -1 dBFS, 3/32 fs   32 (tt)     SNDR after correction
-+1.05 Vref, -1.05 Vref   1 each      the output must sit at the end code
+six held inputs          1 each      in-range, overrange, in-range, twice (from
+                                     -0.35 V and +1.05 Vref, then the other signs):
+                                     end code, and recovery against a held reference
 =======================  ==========  =================================================
 
 The post-processing fits the residue transfer against
@@ -40,10 +42,11 @@ again, read through adc_bridge, which passes events only at accepted time
 points.
 
 With the overrange conversions ahead of the ramp, the first two ramp samples
-erred by 2.1 and 2.4 mV and the ramp error was 1.08 LSB at tt. The CMFB loop
-crosses over at 1.7 MHz and needs about two conversions to recover from an
-amplifier driven into its rails. The overrange conversions now come last, and
-overload recovery stands on the pending list.
+erred by 2.1 and 2.4 mV and the ramp error was 1.08 LSB at tt, with a CMFB
+loop that crossed over at 1.7 MHz. The overrange conversions now come after
+the ramp and the sine, each followed by an in-range conversion that is compared
+with the same input converted after an in-range one (overload_error_lsb). The
+residue amplifier note gives the figures and the reason for the held reference.
 
 The adc_bridge models first had separate low and high thresholds. A clock edge
 read at a time point between them passed through the unknown state, which

@@ -51,3 +51,17 @@ test reconstruct_output_saturates {
     near [reconstruct::output $inverse 3 -1 511] [expr {511.5 * 1.4 / 1024}] 1e-9 top
     near [reconstruct::output $inverse -3 1 0] [expr {-511.5 * 1.4 / 1024}] 1e-9 bottom
 }
+
+test reconstruct_estimate_is_unrounded {
+    # code 384 is a residue of +0.4016 V, and the inverse takes a quarter of it
+    set inverse {0 0.25 0 0}
+    near [reconstruct::estimate $inverse 1 1 384] 0.25039 1e-4 estimate
+    near [reconstruct::estimate $inverse -1 -1 128] -0.24961 1e-4 negative
+    set a [reconstruct::estimate $inverse 0 1 300]
+    set b [reconstruct::estimate $inverse 0 1 301]
+    near [expr {$b - $a}] [expr {0.25 * 2.0 * 0.8 / 512}] 1e-9 "one code"
+}
+
+test reconstruct_estimate_garbled_code_fails {
+    must_fail { reconstruct::estimate {0 0.25 0 0} 0 1 abc }
+}
