@@ -151,3 +151,109 @@ Second review
        code.
      - residue converts four samples with test high and ±0.3 V at the input
        (row test_mode_d1): d1 = 0 at every corner.
+
+Review of the first landed circuits
+-----------------------------------
+
+The netlists, testbenches and notes of the first landing were read again with
+short checks on the kit's models. The cases below were raised there, and the
+revision answers each one. Figures are from the schematic, by the
+`signoff sim` runs named in the block notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R10
+     - The sub-DAC units were 6 x 6 um, and a unit sigma of 0.47% was
+       expected from the kit, which would put the outermost level 0.6 LSB
+       off at 1 sigma.
+     - breaks 10-bit matching
+     - Units of 24 x 24 um (1.17 pF, 19 pF a side), with the input switches,
+       boosters, top-plate reset, wire loads and decoupling scaled. The kit's
+       own term is 4.7e-3/sqrt(w l), so the 6 x 6 um unit was 0.08% and the
+       new one is 0.02%. The larger array is kept for the sampling kT/C,
+       71 uV with the first array against a budget of 23 uV.
+     - sub_dac_mismatch over 30 samples (rows sub_dac_level_error and
+       sub_dac_pn_step_error): -0.046 to 0.035 LSB and -0.034 to 0.033 LSB
+       at 3 sigma; noise_sampling 13.5 to 16.1 uV.
+   * - R11
+     - The amplifier's tail spread 257 to 411 uA over 30 samples at ss_cold,
+       so I_tail R_L fell under 1.1 V for half of them.
+     - puts residue_inverse_error at risk
+     - Reference, K units and upstream mirrors in strong inversion with
+       about ten times the area; the tail and its diode stay in moderate
+       inversion at L = 2 um.
+     - ra_dc over 30 samples at every corner (rows ra_dc_range and
+       ra_tail_spread): 1.181 V at the worst sample at ss_cold, sigma over
+       mean 2.56% there.
+   * - R12, R18
+     - The CMFB injectors carried -0.5 uA at ss_cold and the sinks ran out
+       at ss, -40 C, 1.89 V; fixed sinks large enough would take the power
+       over its limit.
+     - breaks the loop at a corner of the range
+     - Push-pull CMFB: the loop drives the PMOS injectors and, through a
+       copy of their current, the NMOS sinks, above a floor from nbias.
+     - cmfb_loop prints the weaker side (rows cmfb_headroom,
+       cmfb_headroom_mismatch and cmfb_headroom_crossing); phase margin
+       69 to 79 degrees.
+   * - R13
+     - dac_boot had no hold on its cascode node and the steering-gate stack
+       nodes floated to 2.15 V at ff_cold.
+     - breaks device ratings under overload
+     - The cascode node is held as in sar_boot, every stack node is tied,
+       and the top-plate reset is a PMOS alone.
+     - dac_stress with the inputs at the rails and the overrange conversions
+       (row dac_stress): 1.949 V at ff_cold, the largest of the four corners.
+   * - R14
+     - Only the +5Vref/8 comparator was searched.
+     - makes the offset figure not the worst comparator
+     - comparator_offset also searches the +Vref/8 comparator.
+     - rows comparator_offset_sigma (outer, 4.79 mV at tt) and
+       comparator_offset_inner_sigma (inner, 2.98 mV), both over 30 samples.
+   * - R15
+     - Supply rejection was held at typical only.
+     - makes ra_psrr untrue at the worst corner
+     - The row runs its 30 samples at every corner.
+     - ra_psrr: 44.5 dB at the worst sample at ss_cold, the lowest corner.
+   * - R16
+     - The chain converted its overrange samples last, because the
+       conversions after them erred by 1.6 LSB.
+     - costs SNDR under blockers
+     - The CMFB crosses over at 4.2 to 10.7 MHz, and the chain converts an
+       in-range input right after each overrange one.
+     - row overload_recovery on the chain at every corner.
+   * - R17
+     - A strong-inversion tail would sit in triode with 0.19 V across it at
+       ss_cold.
+     - blocks residue_inverse_error and ra_psrr at ss_cold
+     - Tail and diode kept in moderate inversion, matched by area.
+     - ra_dc and ra_psrr over 30 samples at every corner.
+   * - R19
+     - The larger array raises alpha from 0.9 to about 0.97 and beta1 with
+       it.
+     - costs overrange margin
+     - Amplifier gain aimed at 3.6 to 4.1; alpha came out at 0.985.
+     - row sar_overrange_margin on the chain at every corner; ra_dc sweeps
+       ±0.17 V.
+   * - R20
+     - A row on the largest raw level sat on its limit for many seeds.
+     - makes CI depend on the seed
+     - Levels are measured against their best-fit line, and the mean
+       element step against the PN unit separately.
+     - sub_dac_mismatch, two rows.
+   * - R21
+     - The 1 ns rule was read as including the 50 ohm source, the reference
+       decoupling had two sizes, and the SAR array's mismatch was missing
+       from the budget.
+     - costs clarity and margin
+     - The switch path alone is held under 1 ns (0.55 to 0.85 ns at the slow
+       corners); the reference decoupling stays 20 pF, sized by a settling
+       run; the SAR array's mismatch goes into the model.
+     - sub_dac_mismatch prints the reference settling (row
+       sub_dac_reference_settling, 4.3 to 7.5 ns to 0.1 LSB).

@@ -71,30 +71,30 @@ Results
 
 Figures from ``signoff sim signoff/pipeline_adc.toml noise_sampling
 noise_residue_amp noise_sar_comparator --corner tt,ss_hot,ss_cold,ff_cold``,
-schematic, with the sub-DAC of 16 units of 6 x 6 um a side.
+schematic, with the sub-DAC of 16 units of 24 x 24 um a side and the
+amplifier with its push-pull CMFB.
 
 =========================  ======  ======  =======  =======
 figure (uV rms)            tt      ss_hot  ss_cold  ff_cold
 =========================  ======  ======  =======  =======
-sampling kT/C              71.3    74.4    58.6     65.5
-equivalent pF a side       1.63    1.79    1.87     1.50
-RA, at its input           94.3    101.0   72.1     82.9
-SAR kT/C, at SAR input     52.1    57.4    47.9     48.2
+sampling kT/C              14.7    16.1    14.3     13.5
+equivalent pF a side       38.4    38.0    31.7     35.3
+RA, at its input           93.9    102.1   77.6     89.2
+SAR kT/C, at SAR input     53.8    58.9    48.7     50.0
 SAR comparator, SAR input  420     434     335      390
 =========================  ======  ======  =======  =======
 
-The sampling figure is three times its budget because the array is still the
-first one, 16 units of 75 fF a side, which the top-plate strays bring to the
-1.8 pF of the check. kT/C scales with the array, and with 19 pF of units a side
-the same strays would give about 22 uV at ss_hot.
+The sampling figure is within its budget. The equivalent capacitance is about
+twice the 19 pF of units a side, because the 50 ohm source is silent in the
+testbench and takes part of the sampling network's bandwidth from the switch
+and top-plate reset, whose noise alone is counted. The first array, 16 units
+of 75 fF a side, gave 71.3 uV at tt.
 
-The residue amplifier is about 1.8 times its budget at ss_hot. At tt the input
-pair gives 222 uV a device at the top plates, of which 178 uV is flicker noise
-integrated from 1 kHz. The CMFB injectors give 86 uV each, the fixed sinks
-75 uV each and the res_high_po loads 43 uV each. Without the input pair's
-flicker noise the figure at tt is 71 uV. The injectors and sinks are a larger
-share than the plan expected. These figures are for the amplifier as it stands
-and will change with its redesign.
+The residue amplifier is about 1.8 times its budget at ss_hot. With the first
+amplifier at tt the input pair gave 222 uV a device at the top plates, of
+which 178 uV was flicker noise integrated from 1 kHz, and the CMFB injectors
+and sinks a larger share than the plan expected. The push-pull CMFB left the
+total about where it was.
 
 The SAR comparator estimate is 434 uV at ss_hot against 370 uV, and with the
 SAR kT/C it is 438 uV, or 118 uV at the stage input against 100 uV. It is a

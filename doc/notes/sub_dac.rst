@@ -136,6 +136,10 @@ on gave 75.6 fF with a sigma of 0.080% and 1.166 pF with a sigma of 0.019%.
 The plan, section Blocks, takes 2.8%/sqrt(area), six times the kit's term, and
 sized the unit for 0.12%. With the kit's term the 24 x 24 um unit has about
 six times the margin the plan expected.
+The units stay at 24 x 24 um all the same, because the sampling kT/C needs
+the capacitance. The first array, 16 units of 75 fF a side, gave 71 uV rms at
+tt against the 23 uV of the plan's budget, and this one gives 14.7 uV (see
+the noise note).
 
 Results
 -------
