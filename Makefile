@@ -7,7 +7,7 @@ LOGIC := build/logic
 RTL := $(wildcard rtl/*.sv)
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all logic test unit rtl-test logic-smoke sim check signoff
+.PHONY: all logic layout layout-png test unit rtl-test logic-smoke sim check signoff
 
 all: logic
 
@@ -20,6 +20,22 @@ $(LOGIC)/chain_logic.vvp: $(RTL) benches/chain_logic.sv
 $(LOGIC)/sequencer_tb.vvp: $(RTL) tests/rtl/sequencer_tb.sv
 	mkdir -p $(LOGIC)
 	$(IVERILOG) -s sequencer_tb -o $@ $^
+
+# drawn residue amplifier; the GDS stays under build/
+LAYOUT := build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)/residue_amp.gds
+
+$(LAYOUT)/residue_amp.gds: layout/residue_amp.tcl
+	mkdir -p $(LAYOUT)
+	LAYOUT_OUT=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/residue_amp.tcl \
+		> $(LAYOUT)/magic.log 2>&1 || { tail -n 30 $(LAYOUT)/magic.log; exit 1; }
+	test -s $@ || { tail -n 30 $(LAYOUT)/magic.log; exit 1; }
+
+# picture for the notes, committed as doc/residue_amp_layout.png
+layout-png: $(LAYOUT)/residue_amp.gds
+	$(PYTHON_EXE) layout/residue_amp_png.py $< doc/residue_amp_layout.png
 
 test: unit rtl-test logic-smoke
 
@@ -47,7 +63,7 @@ sim: logic
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-signoff: logic
+signoff: logic layout
 	cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config; done
 

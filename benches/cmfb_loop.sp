@@ -29,6 +29,16 @@ xsar vdda 0 outp outn vrefp vrefn vcm sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t
 * through 1 F opens the loop for ac and leaves the operating point alone.
 * The return is the output common mode; the 100 kOhm sense resistors then
 * load it by about 3%.
+* replicas of the amplifier's load and current-sense resistors give their value at the
+* corner; the testbench reads currents as drops across the amplifier's own resistors
+vrj rj 0 0.02
+xrj rj 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.8
+vrk rk 0 0.02
+xrk rk 0 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+vrl rl 0 0.6
+xrl1 rl rlm 0 sky130_fd_pr__res_high_po w=2.85 l=11.3
+xrl2 rlm 0 0 sky130_fd_pr__res_high_po w=2.85 l=11.3
+
 cbreak xdut.cms inject 1
 vinject inject 0 dc 0 ac 1
 
@@ -38,10 +48,13 @@ set wr_vecnames
 set wr_singlescale
 op
 * injector and sink of each side; the sink is the driven device and its floor
-let source_p = abs(@m.xdut.xip.msky130_fd_pr__pfet_01v8[id])
-let source_n = abs(@m.xdut.xin.msky130_fd_pr__pfet_01v8[id])
-let sink_p = @m.xdut.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xfp.msky130_fd_pr__nfet_01v8[id]
-let sink_n = @m.xdut.xsn.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xfn.msky130_fd_pr__nfet_01v8[id]
+let rj_ohm = 0.02 / -i(vrj)
+let rk_ohm = 0.02 / -i(vrk)
+let rl_ohm = 0.6 / -i(vrl)
+let source_p = (v(vdda) - v(xdut.injp)) / rj_ohm
+let source_n = (v(vdda) - v(xdut.injn)) / rj_ohm
+let sink_p = v(xdut.sinkp) / rk_ohm
+let sink_n = v(xdut.sinkn) / rk_ohm
 let weaker = source_p
 if source_n < weaker
   let weaker = source_n

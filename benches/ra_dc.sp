@@ -15,6 +15,16 @@ rinn inn_s inn 50
 
 xdut vdda 0 inp inn outp outn nbias vcmo residue_amp
 
+* replicas of the amplifier's load and current-sense resistors give their value at the
+* corner; the testbench reads currents as drops across the amplifier's own resistors
+vrj rj 0 0.02
+xrj rj 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.8
+vrk rk 0 0.02
+xrk rk 0 0 sky130_fd_pr__res_high_po w=5.73 l=3.6
+vrl rl 0 0.6
+xrl1 rl rlm 0 sky130_fd_pr__res_high_po w=2.85 l=11.3
+xrl2 rlm 0 0 sky130_fd_pr__res_high_po w=2.85 l=11.3
+
 * the sar array is capacitive and draws no dc current
 cloadp outp 0 1.6p
 cloadn outn 0 1.6p
@@ -24,10 +34,20 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 op
-let itail = @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
-let rload = (v(vdda) - v(outp)) / @r.xdut.xrlp.rbody[i]
+let rj_ohm = 0.02 / -i(vrj)
+let rk_ohm = 0.02 / -i(vrk)
+let rl_ohm = 0.6 / -i(vrl)
+let source_p = (v(vdda) - v(xdut.injp)) / rj_ohm
+let source_n = (v(vdda) - v(xdut.injn)) / rj_ohm
+let sink_p = v(xdut.sinkp) / rk_ohm
+let sink_n = v(xdut.sinkn) / rk_ohm
+* the pair's drain currents by the current law at each output; the sense resistors
+* carry equal and opposite currents between the outputs, which cancel
+let load_p = (v(vdda) - v(outp)) / rl_ohm
+let load_n = (v(vdda) - v(outn)) / rl_ohm
+let itail = load_p + load_n + source_p + source_n - sink_p - sink_n
 let itail_ua = itail * 1e6
-let itail_rl_v = itail * rload
+let itail_rl_v = itail * rl_ohm
 echo "itail_ua = $&itail_ua"
 echo "itail_rl_v = $&itail_rl_v"
 

@@ -1,4 +1,7 @@
 residue amplifier differential gain at zero input, loaded by the tracking SAR array
+* the block's own configuration lists the amplifier alone
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/sar_cdac.spice
 
 vdd vdda 0 {vdd}
 
@@ -35,14 +38,8 @@ xsar vdda 0 outp outn vrefp vrefn vcm sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 t
 .control
 set num_threads=1
 op
-let gm_id = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm] / @m.xdut.xinp.msky130_fd_pr__nfet_01v8[id]
-let itail = @m.xdut.xtail.msky130_fd_pr__nfet_01v8[id]
-let rload = (v(vdda) - v(outp)) / @r.xdut.xrlp.rbody[i]
-let itail_rl_v = itail * rload
 let output_cm = (v(outp) + v(outn)) / 2
 echo "output_cm_v = $&output_cm"
-echo "gm_id = $&gm_id"
-echo "itail_rl_v = $&itail_rl_v"
 
 save v(outp) v(outn) v(topp) v(topn) i(vinp)
 ac dec 20 1k 1g

@@ -82,20 +82,24 @@ at tt.
 Results
 -------
 
-Figures are from the schematic, by `signoff sim signoff/pipeline_adc.toml
-bias_startup --corner CORNER`, with the residue amplifier, 10 pF on vcmi and
-1.6 pF on each amplifier output as load. The slow ramp lasts 10 us, the fast
-ramp 10 ns. A current within 10% at the end of the ramp counts as 0.
+Figures are from the schematic of the bias block, by `signoff sim
+signoff/pipeline_adc.toml bias_startup --corner CORNER`, with the extracted
+residue amplifier, 10 pF on vcmi and 1.6 pF on each amplifier output as load.
+The slow ramp lasts 10 us, the fast ramp 10 ns. A current within 10% at the end
+of the ramp counts as 0. vref and vcmi are operating points from a scratch copy
+of the ra_gain testbench with the schematic amplifier.
 
 ========  ===========  =====  =====  =========  =========  =========  ========
 corner    design core  vref   vcmi   slow ramp  fast ramp  release    vcmi
           current uA   V      V      us         us         us         left %
 ========  ===========  =====  =====  =========  =========  =========  ========
-tt        20.44        1.329  1.322  0          0.241      0.221      2.53
-ss_hot    19.07        1.374  1.357  0          0.190      0.181      5.49
-ss_cold   11.70        1.137  1.131  0          0.312      0.281      8.39
-ff_cold   19.80        1.221  1.217  0          0.236      0.217      1.78
+tt        20.44        1.329  1.322  0          0.251      0.200      2.61
+ss_hot    19.07        1.374  1.357  0          0.190      0.196      5.68
+ss_cold   11.70        1.137  1.131  0          0.322      0.296      8.67
+ff_cold   19.80        1.221  1.217  0          0.246      0.222      1.77
 ========  ===========  =====  =====  =========  =========  =========  ========
+
+A run takes 33 to 41 s of CPU a corner.
 
 The bias block draws 134 uA at tt: 41 uA in the core, 20 uA in the vref
 stack, 64 uA in the buffer, 8 uA in the vcmo divider and the start-up pull-up.
