@@ -17,7 +17,11 @@ figure                       testbench             referred to  budget (uV rms)
 ``sar_comparator_noise_uv``  noise_sar_comparator  SAR input    370 with the SAR kT/C
 ===========================  ====================  ===========  =====================
 
-The budgets are those of the plan, section Budgets. The SAR line there is
+The budgets are those of the plan, section Budgets, and each figure is held
+to its budget by a row (noise_sampling_budget, noise_residue_amp_budget and
+noise_sar_comparator_budget), so that CI runs the three testbenches at every
+corner. The amplifier and SAR comparator rows are not met and stand on the
+pending list with their figures. The SAR line there is
 100 uV at the stage input for the SAR comparator and the SAR kT/C together,
 which is 370 uV at the SAR input for beta1 = 3.7.
 
