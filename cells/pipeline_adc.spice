@@ -21,11 +21,11 @@ xsar_comparator vdda vssa topp topn sar_clk decision decisionb sar_comparator
 * phi2 settles within phi2 (sub_dac_mismatch, reference_settling_lsb)
 xdref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-* 173 pF at vcmi, 4.5 times the two arrays as before they grew. the first
-* conversion after the operating point moves the top plates' charge into vcmi,
-* which the bias drains only slowly; with 40 pF vcmi rose 0.2 V and stayed
-* high through the chain's record
-xdcmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=96
+* 10.8 pF at vcmi, the load the vcmi buffer is compensated for. after an
+* operating point with the top plates floating near 1.7 v, the first reset
+* lifts vcmi by about 0.4 v and the buffer takes 1.5 us to pull it back at
+* ss_cold; testbenches convert only after that
+xdcmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
 * amplifier output wiring to the array
 cwop outp vssa 30f
