@@ -1,12 +1,12 @@
 whole converter at transistor level, sequencer in d_cosim, pn running
 .include $ROOT/cells/pipeline_adc.spice
 
-* 17 lead-in conversions: the first reset after the operating point lifts vcmi
+* 16 lead-in conversions: the first reset after the operating point lifts vcmi
 * by about 0.4 v, which the vcmi buffer takes 1.5 us to remove at ss_cold.
-* 28 ramp samples, 36.6 lsb apart, so the ramp meets many phases of the output
-* rounding; with a whole number of lsb a step, one rounding flip moved the
-* ramp error by about 1 lsb
-.param period=100n nlead=17 nramp=28 nsine=32 vfs=0.7 vover=0.84 vrec=0.35
+* 29 ramp samples, 35.3 lsb apart and 0.97 of vref/16, so the ramp meets
+* many phases of the output rounding and many stage inputs x. 28 samples put x
+* on six values only
+.param period=100n nlead=16 nramp=29 nsine=32 vfs=0.7 vover=0.84 vrec=0.35
 .param tramp0={nlead*period} tramp1={(nlead+nramp)*period} tsine={tramp1}
 .param amplitude={0.7*10**(-1/20)} fin={3/32/period}
 
