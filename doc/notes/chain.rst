@@ -9,8 +9,8 @@ dac_bridge models with 100 ps output edges. The inputs are driven behind
 =======================  ==========  =================================================
 segment                  samples     purpose
 =======================  ==========  =================================================
--0.7 V                   2           start-up, left out
-ramp -0.7 V to +0.7 V    16          residue fit (beta0 to beta5), ramp error
+-0.7 V                   16          start-up of vcmi, left out
+ramp -0.7 V to +0.7 V    29          residue fit (beta0 to beta5), ramp error
 sine, -1 dBFS, 3/32 fs   32 (tt)     SNDR after correction
 six held inputs          1 each      in-range, overrange, in-range, twice (from
                                      -0.35 V and +1.05 Vref, then the other signs):
@@ -25,10 +25,47 @@ figure unless the fitted gain is within 5% of one and every d1 code met both
 PN signs on the ramp. Samples whose SAR code sits at an end are left out of the
 fits.
 
-The PN seed of the testbench (0x1a4d5748) was chosen so that the 16 ramp
-samples meet every d1 code with both PN signs, with every such sample at least
-20 mV from a sub-ADC threshold. The sequencer's own default seed needed 28 ramp
-samples.
+The ramp samples are 48.3 mV (35.3 LSB) apart, 0.97 of Vref/16, so both the
+phase of the output rounding and the stage input x take a different value at
+each of the 29 samples. The ramp error therefore holds the output rounding
+(±0.5 LSB) and the SAR quantisation (about ±0.28 LSB at 10 bits) at many
+phases, as any converter's ramp error does.
+
+The PN seed of the testbench (0x1a4d5748) was first chosen for 16 ramp
+samples after two lead-in conversions. With 16 lead-in conversions and 29 ramp
+samples, the ramp meets every d1 code with both PN signs also when the sub-ADC
+thresholds are scaled by 0.96 to 1.06 and shifted by up to 8 mV. This was
+worked out from the sequence of the PN register and the nominal sampling
+instants, and the post-processing checks it in every run.
+
+The lead-in covers the start-up of vcmi. At the operating point the sequencer
+is in reset with phi1e low, so the top plates float near 1.7 V. The first phi1
+connects them to vcmi and lifts it by about 0.4 V, which the vcmi buffer in the
+bias removes within about 1.5 us at ss_cold (see Design failures).
+
+Results
+-------
+
+These figures are from the schematic with estimated wire loads,
+`signoff sim signoff/pipeline_adc.toml chain --corner CORNER -j 1`, with
+10.8 pF at vcmi.
+
+=====================  =========  ======  ======  =======  =======
+figure                 limit      tt      ss_hot  ss_cold  ff_cold
+=====================  =========  ======  ======  =======  =======
+ramp_error_lsb         1 LSB      0.592   0.519   0.824    FFR
+overload_error_lsb     1 LSB      0.000   0.328   0.561    FFO
+overrange_unsaturated  0          0       0       0        FFU
+ra_peak_fraction       0.95       0.705   0.654   0.748    FFP
+power_mw               2.5 mW     2.125   1.924   1.326    FFW
+sndr_db                56 dB      58.83
+held_input_offset_lsb  (none)     1.10    1.08    3.87     FFH
+=====================  =========  ======  ======  =======  =======
+
+Before output rounding the ramp error is 0.34 LSB at tt, 0.38 LSB at ss_hot
+and 0.64 LSB at ss_cold (the same fit, recomputed from the recorded codes). The
+two largest at ss_cold, -0.64 and -0.57 LSB, are on samples with d1 = -3 and 3
+and |x| above 0.1 V.
 
 Design failures
 ---------------
@@ -55,9 +92,43 @@ samples were no longer evenly spaced. The bridges now have one threshold, and
 the post-processing fails a sine record whose samples are not one period
 apart.
 
+With the vcmi decoupling at 10.8 pF and two lead-in conversions, the ramp
+error was 1.547 LSB at ss_cold (`signoff sim signoff/pipeline_adc.toml chain
+--corner ss_cold`, schematic), from two adjacent ramp samples either side of
+the d1 = -2/-1 boundary that erred by +1.37 and -1.55 LSB, with beta5 at 548
+against 44 at tt. A copy of that run's deck that also recorded vcmi, the
+amplifier's input and output common mode and the residue gave the same codes.
+vcmi was 1.16 V at the operating point and 1.57 V after the first phi1, and
+fell at about 0.5 V/us to 1.30 V at 0.58 us, 1.17 V at 1.0 us and 1.135 V at
+1.6 us. The amplifier's input common mode follows vcmi, and the stage gain
+(output over top-plate difference at the end of phi2) fell with it from 4.31
+to 4.07, so the ramp ran through a gain drift of about 5%. Ramp samples with
+the same x converted early and late in the ramp differed by 3 to 4 SAR codes
+at ss_cold and by 0 or 1 at tt, and the error before output rounding was
+already 1.30 LSB. The step at the boundary was therefore a real gain error of
+the stage during the start-up of vcmi, which the fifth-order fit spread over
+the ramp. The first of the two samples has x = -0.13 V, the largest negative
+stage input of that ramp. The earlier fix, 173 pF at vcmi, made the step
+smaller but costs about 86,000 um² of MIM and loads the vcmi buffer well past
+the 10 pF it is compensated for. The decoupling is back at 10.8 pF and the
+testbench now converts 16 lead-in conversions before its ramp. A first try
+with 32 ramp samples and two lead-in conversions still gave 1.058 LSB, with
+the largest errors on the first ramp samples (scratch copy of the deck at
+ss_cold).
+
+Two ramp lengths failed on the record itself. A 30-sample ramp after 16
+lead-in conversions lost d1 = 3 with pn = -1 at ss_cold and ss_hot, because the
+one candidate sample fell 3 mV below a sub-ADC threshold and converted with
+d1 = 2, so the post-processing printed no figure. A 28-sample ramp steps by
+exactly Vref/16 and put x on six values only, so the fit was determined at six
+points. It gave 0.769 LSB at ss_cold and 0.631 LSB at ss_hot, figures that are
+not kept.
+
 The run time is set by the SAR conversion, about 80 time points in each 5 ns
 cycle while the comparator regenerates and the array switches. Device bypass
 (option bypass) cuts the time per point by about a fifth, and absolute
 tolerances of 10 uV, 100 pA and 0.1 fC remove a third of the time points, with
-SAR codes that moved by at most one step. The chain takes 15 minutes at tt and
-6 to 7 minutes at the other corners.
+SAR codes that moved by at most one step. With 16 lead-in conversions and 29
+ramp samples the chain took 664 s of ngspice CPU at tt, 421 s at ss_hot,
+421 s at ss_cold and FFT s at ff_cold, with three runs in parallel on a shared
+host.

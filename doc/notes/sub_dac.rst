@@ -94,12 +94,14 @@ of phi2 is within 0.002 LSB of 0.8 V at every corner (sub_dac_mismatch,
 reference_settling_lsb), and the residue moves by less than 0.01 LSB over
 the last 10 ns of phi2 (phi2_drift_lsb, printed at tt).
 
-The vcmi decoupling grew from 10.8 pF to 173 pF (96 MIMs of 30 x 30 um), 4.5
-times the two arrays as before. vcmi comes from a diode stack in the bias of
-19 to 26 kOhm, and the first conversion after a testbench's operating point
-moves the charge of the top plates into it (see Design failures), so the
-decoupling sets both the size of that step and how long vcmi takes to drain
-it.
+The vcmi decoupling is 10.8 pF (12 MIMs of 30 x 30 um), the load for which the
+vcmi buffer in the bias is compensated. The first conversion after a
+testbench's operating point moves the charge of the floating top plates into
+vcmi (see Design failures), and the buffer takes about 1.5 us at ss_cold to
+remove that step, so the chain testbench converts only after 16 lead-in
+conversions. The figures under Results were taken with 173 pF at vcmi. The
+chain note gives the chain figures with 10.8 pF, and the residue and kickback
+figures with 10.8 pF are RESIDUE_KICKBACK.
 
 Matching
 --------
@@ -233,6 +235,7 @@ at 5 us, so the amplifier's input common mode drifted through the whole ramp
 and sine. The same copy with the earlier top-plate driver, which gave 58.6 dB,
 showed the same kind of excursion (1.28 V, 1.47 V at 60 ns, 1.29 V at 5 us),
 so that figure also stood on the start-up transient. With 173 pF the chain
-gives 57.4 dB and 0.80 LSB at tt, 0.77 LSB at ss_hot and 0.92 LSB at ss_cold. vcmi still needs several microseconds to
-recover from a step of this kind, and a stronger vcmi drive in the bias
-would remove it.
+gave 57.4 dB and 0.80 LSB at tt, 0.77 LSB at ss_hot and 0.92 LSB at ss_cold.
+The bias now buffers vcmi with an OTA, and the decoupling is back at 10.8 pF.
+The buffer still needs about 1.5 us at ss_cold to recover from the start-up
+step, and the chain testbench converts only after it (see the chain note).
