@@ -1,8 +1,9 @@
 whole converter at transistor level, sequencer in d_cosim, pn running
 .include $ROOT/cells/pipeline_adc.spice
 
-* 16 lead-in conversions: the first reset after the operating point lifts vcmi
-* by about 0.4 v, which the vcmi buffer takes 1.5 us to remove at ss_cold.
+* 16 lead-in conversions: the first reset after the operating point lifted vcmi
+* by about 0.4 v with 22 pf on it, and the vcmi buffer took 1.5 us at ss_cold
+* to pull it back
 * 29 ramp samples, 35.3 lsb apart and 0.97 of vref/16, so the ramp meets
 * many phases of the output rounding and many stage inputs x. 28 samples put x
 * on six values only

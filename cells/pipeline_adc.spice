@@ -21,11 +21,11 @@ xsar_comparator vdda vssa topp topn sar_clk decision decisionb sar_comparator
 * phi2 settles within phi2 (sub_dac_mismatch, reference_settling_lsb)
 xdref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-* 43 pF at vcmi. with the 10.8 pF the vcmi buffer is compensated for, the
-* sub-dac booster xbsa reached 1.952 v in dac_stress at ff_cold (rail inputs).
-* after an operating point with the top plates floating near 1.7 v, the first
-* reset lifts vcmi, and testbenches convert only after the buffer has pulled
-* it back
+* 86 pF at vcmi, eight times the load the vcmi buffer is compensated for.
+* with 22 pF the sub-dac booster xbsa reached 1.952 v in dac_stress at ff_cold
+* (rail inputs). after an operating point with the top plates floating near
+* 1.7 v, the first reset lifts vcmi, and testbenches convert only after the
+* buffer has pulled it back
 xdcmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=48
 
 * amplifier output wiring to the array

@@ -40,32 +40,23 @@ instants, and the post-processing checks it in every run.
 
 The lead-in covers the start-up of vcmi. At the operating point the sequencer
 is in reset with phi1e low, so the top plates float near 1.7 V. The first phi1
-connects them to vcmi and lifts it by about 0.4 V, which the vcmi buffer in the
-bias removes within about 1.5 us at ss_cold (see Design failures).
+connects them to vcmi and lifted it by about 0.4 V with 22 pF at vcmi, which
+the vcmi buffer in the bias removed within about 1.5 us at ss_cold (see Design
+failures).
 
 Results
 -------
 
-These figures are from the schematic with estimated wire loads,
-`signoff sim signoff/pipeline_adc.toml chain --corner CORNER -j 1`, with
-10.8 pF at vcmi.
+The chain with 86 pF at vcmi was being run at the four corners when this
+revision was written.
 
-=====================  =========  ======  ======  =======  =======
-figure                 limit      tt      ss_hot  ss_cold  ff_cold
-=====================  =========  ======  ======  =======  =======
-ramp_error_lsb         1 LSB      0.592   0.519   0.824    FFR
-overload_error_lsb     1 LSB      0.000   0.328   0.561    FFO
-overrange_unsaturated  0          0       0       0        FFU
-ra_peak_fraction       0.95       0.705   0.654   0.748    FFP
-power_mw               2.5 mW     2.125   1.924   1.326    FFW
-sndr_db                56 dB      58.83
-held_input_offset_lsb  (none)     1.10    1.08    3.87     FFH
-=====================  =========  ======  ======  =======  =======
-
-Before output rounding the ramp error is 0.34 LSB at tt, 0.38 LSB at ss_hot
-and 0.64 LSB at ss_cold (the same fit, recomputed from the recorded codes). The
-two largest at ss_cold, -0.64 and -0.57 LSB, are on samples with d1 = -3 and 3
-and |x| above 0.1 V.
+With 22 pF at vcmi and the same testbench the chain gave ramp errors of 0.592,
+0.519, 0.824 and 0.721 LSB (tt, ss_hot, ss_cold, ff_cold), overload errors of
+0.000, 0.328, 0.561 and 0.041 LSB, 58.83 dB at tt and 2.125 mW at tt. Before
+output rounding those ramp errors are 0.34, 0.38, 0.64 and 0.56 LSB (the same fit,
+recomputed from the recorded codes). The two largest at ss_cold, -0.64 and
+-0.57 LSB, are on samples with d1 = -3 and 3 and |x| above 0.1 V. The sub-DAC
+note gives the device stress that set the decoupling at 86 pF.
 
 Design failures
 ---------------
@@ -92,7 +83,7 @@ samples were no longer evenly spaced. The bridges now have one threshold, and
 the post-processing fails a sine record whose samples are not one period
 apart.
 
-With the vcmi decoupling at 10.8 pF and two lead-in conversions, the ramp
+With the vcmi decoupling at 22 pF and two lead-in conversions, the ramp
 error was 1.547 LSB at ss_cold (`signoff sim signoff/pipeline_adc.toml chain
 --corner ss_cold`, schematic), from two adjacent ramp samples either side of
 the d1 = -2/-1 boundary that erred by +1.37 and -1.55 LSB, with beta5 at 548
@@ -107,12 +98,10 @@ the same x converted early and late in the ramp differed by 3 to 4 SAR codes
 at ss_cold and by 0 or 1 at tt, and the error before output rounding was
 already 1.30 LSB. The step at the boundary was therefore a real gain error of
 the stage during the start-up of vcmi, which the fifth-order fit spread over
-the ramp. The first of the two samples has x = -0.13 V, the largest negative
+the ramp. The second of the two samples has x = -0.13 V, the largest negative
 stage input of that ramp. The earlier fix, 173 pF at vcmi, made the step
-smaller but costs about 86,000 um² of MIM and loads the vcmi buffer well past
-the 10 pF it is compensated for. The decoupling is back at 10.8 pF and the
-testbench now converts 16 lead-in conversions before its ramp. A first try
-with 32 ramp samples and two lead-in conversions still gave 1.058 LSB, with
+smaller but costs about 86,000 um² of MIM. The testbench now converts 16
+lead-in conversions before its ramp. A first try with 32 ramp samples and two lead-in conversions still gave 1.058 LSB, with
 the largest errors on the first ramp samples (scratch copy of the deck at
 ss_cold).
 
