@@ -10,7 +10,7 @@ vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 xdref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=48
+xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
 * eight conversions: a lead-in, +1.05 vref and -1.05 vref as in the chain,
 * each input at the rails of either sign, the same in test mode, and zero.

@@ -15,7 +15,7 @@ vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 xdref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=48
+xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
 * input at vcm; the source's own noise is not the converter's
 vinp vinp_s 0 dc 0.9 ac 0.5

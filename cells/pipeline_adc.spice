@@ -21,12 +21,12 @@ xsar_comparator vdda vssa topp topn sar_clk decision decisionb sar_comparator
 * phi2 settles within phi2 (sub_dac_mismatch, reference_settling_lsb)
 xdref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdcm vcm vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-* 86 pF at vcmi, eight times the load the vcmi buffer is compensated for.
-* with 22 pF the sub-dac booster xbsa reached 1.952 v in dac_stress at ff_cold
-* (rail inputs). after an operating point with the top plates floating near
-* 1.7 v, the first reset lifts vcmi, and testbenches convert only after the
+* 22 pF at vcmi. more decoupling slows the recovery of vcmi after an overrange
+* conversion: with 86 pF the chain's overload error was 1.26 lsb at ss_cold.
+* after an operating point with the top plates floating near 1.7 v, the first
+* reset lifts vcmi by about 0.4 v, and testbenches convert only after the
 * buffer has pulled it back
-xdcmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=48
+xdcmi vcmi vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
 * amplifier output wiring to the array
 cwop outp vssa 30f

@@ -40,23 +40,32 @@ instants, and the post-processing checks it in every run.
 
 The lead-in covers the start-up of vcmi. At the operating point the sequencer
 is in reset with phi1e low, so the top plates float near 1.7 V. The first phi1
-connects them to vcmi and lifted it by about 0.4 V with 22 pF at vcmi, which
-the vcmi buffer in the bias removed within about 1.5 us at ss_cold (see Design
+connects them to vcmi and lifts it by about 0.4 V with 22 pF at vcmi, which
+the vcmi buffer in the bias removes within about 1.5 us at ss_cold (see Design
 failures).
 
 Results
 -------
 
-The chain with 86 pF at vcmi was being run at the four corners when this
-revision was written.
+These figures are from the schematic with estimated wire loads,
+`signoff sim signoff/pipeline_adc.toml chain --corner CORNER -j 1`, with
+22 pF at vcmi.
 
-With 22 pF at vcmi and the same testbench the chain gave ramp errors of 0.592,
-0.519, 0.824 and 0.721 LSB (tt, ss_hot, ss_cold, ff_cold), overload errors of
-0.000, 0.328, 0.561 and 0.041 LSB, 58.83 dB at tt and 2.125 mW at tt. Before
-output rounding those ramp errors are 0.34, 0.38, 0.64 and 0.56 LSB (the same fit,
-recomputed from the recorded codes). The two largest at ss_cold, -0.64 and
--0.57 LSB, are on samples with d1 = -3 and 3 and |x| above 0.1 V. The sub-DAC
-note gives the device stress that set the decoupling at 86 pF.
+=====================  =========  ======  ======  =======  =======
+figure                 limit      tt      ss_hot  ss_cold  ff_cold
+=====================  =========  ======  ======  =======  =======
+ramp_error_lsb         1 LSB      0.592   0.519   0.824    0.721
+overload_error_lsb     1 LSB      0.000   0.328   0.561    0.041
+overrange_unsaturated  0          0       0       0        0
+ra_peak_fraction       0.95       0.705   0.654   0.748    0.740
+power_mw               2.5 mW     2.125   1.924   1.326    2.235
+sndr_db                56 dB      58.83
+held_input_offset_lsb  (none)     1.10    1.08    3.87     1.00
+=====================  =========  ======  ======  =======  =======
+
+Before output rounding the ramp errors are 0.34, 0.38, 0.64 and 0.36 LSB (the
+same fit, recomputed from the recorded codes). The two largest at ss_cold,
+-0.64 and -0.57 LSB, are on samples with d1 = -3 and 3 and |x| above 0.1 V.
 
 Design failures
 ---------------
@@ -105,6 +114,14 @@ lead-in conversions before its ramp. A first try with 32 ramp samples and two le
 the largest errors on the first ramp samples (scratch copy of the deck at
 ss_cold).
 
+With 86 pF at vcmi and the present testbench, the overload error at ss_cold
+was 1.262 LSB against 0.561 with 22 pF (ramp error 0.672 LSB, held input
+offset 4.07 LSB), and ss_hot gave 0.300 LSB. A larger decoupling takes a
+smaller step from the top plates of an overrange conversion but returns it
+more slowly, and at ss_cold the stage gain moves with the amplifier's input
+common mode. 86 pF had been tried to give the sub-DAC boosters more margin of
+device stress (sub-DAC note).
+
 Two ramp lengths failed on the record itself. A 30-sample ramp after 16
 lead-in conversions lost d1 = 3 with pn = -1 at ss_cold and ss_hot, because the
 one candidate sample fell 3 mV below a sub-ADC threshold and converted with
@@ -119,5 +136,5 @@ cycle while the comparator regenerates and the array switches. Device bypass
 tolerances of 10 uV, 100 pA and 0.1 fC remove a third of the time points, with
 SAR codes that moved by at most one step. With 16 lead-in conversions and 29
 ramp samples the chain took 664 s of ngspice CPU at tt, 421 s at ss_hot,
-421 s at ss_cold and FFT s at ff_cold, with three runs in parallel on a shared
+421 s at ss_cold and 429 s at ff_cold, with three runs in parallel on a shared
 host.

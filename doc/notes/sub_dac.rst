@@ -94,19 +94,21 @@ of phi2 is within 0.002 LSB of 0.8 V at every corner (sub_dac_mismatch,
 reference_settling_lsb), and the residue moves by less than 0.01 LSB over
 the last 10 ns of phi2 (phi2_drift_lsb, printed at tt).
 
-The vcmi decoupling is 86 pF (48 MIMs of 30 x 30 um). The vcmi buffer in the
-bias is compensated for about 10 pF. With 22 pF (12 MIMs) the chain held all
-its rows at the four corners, but the booster of the array-a bus switch (xbsa,
-device xh2) reached 1.9524 V from gate to source in dac_stress at ff_cold, with
-the inputs at the rails. That figure falls only slowly with the decoupling:
-1.9506, 1.9500, 1.9496 and 1.9487 V with 29, 43, 86 and 173 pF (scratch copies
-of the ff_cold dac_stress deck, schematic). The margin is therefore the
-booster's, and 86 pF is the least decoupling tried that holds the row with
-any room. The first conversion after a testbench's operating point moves the
-charge of the floating top plates into vcmi (see Design failures), so the chain
-testbench converts only after 16 lead-in conversions. The figures under
-Results were taken with 173 pF at vcmi. The chain note gives the chain figures
-with 22 pF.
+The vcmi decoupling is 22 pF (12 MIMs of 30 x 30 um). The vcmi buffer in the
+bias is compensated for about 10 pF. A larger decoupling slows the recovery of
+vcmi after an overrange conversion, and with 86 pF the chain's overload error
+was 1.26 LSB at ss_cold (chain note). With 22 pF the booster of the array-a
+bus switch (xbsa, device xh2) reaches 1.9524 V from gate to source in
+dac_stress at ff_cold, with the inputs at the rails. That figure falls only
+slowly with the decoupling: 1.9506, 1.9500, 1.9496 and 1.9487 V with 29, 43,
+86 and 173 pF (scratch copies of the ff_cold dac_stress deck, schematic). The
+missing margin is therefore the booster's and stays open. The first conversion
+after a testbench's operating point moves the charge of the floating top
+plates into vcmi (see Design failures), so the chain testbench converts only
+after 16 lead-in conversions. The figures under Results were taken with 173 pF
+at vcmi. With 22 pF, residue gives 0.167 LSB at tt and 0.227 LSB at ss_cold,
+and kickback 0.011 LSB at tt and 0.040 LSB at ss_cold; the chain note gives
+the chain figures.
 
 Matching
 --------
@@ -241,6 +243,6 @@ and sine. The same copy with the earlier top-plate driver, which gave 58.6 dB,
 showed the same kind of excursion (1.28 V, 1.47 V at 60 ns, 1.29 V at 5 us),
 so that figure also stood on the start-up transient. With 173 pF the chain
 gave 57.4 dB and 0.80 LSB at tt, 0.77 LSB at ss_hot and 0.92 LSB at ss_cold.
-The bias now buffers vcmi with an OTA, and the decoupling is 86 pF. With
-22 pF the buffer needed about 1.5 us at ss_cold to recover from the start-up
+The bias now buffers vcmi with an OTA, and the decoupling is 22 pF. The
+buffer needs about 1.5 us at ss_cold to recover from the start-up
 step, and the chain testbench converts only after it (see the chain note).
