@@ -110,16 +110,16 @@ the stage during the start-up of vcmi, which the fifth-order fit spread over
 the ramp. The second of the two samples has x = -0.13 V, the largest negative
 stage input of that ramp. The earlier fix, 173 pF at vcmi, made the step
 smaller but costs about 86,000 um² of MIM. The testbench now converts 16
-lead-in conversions before its ramp. A first try with 32 ramp samples and two lead-in conversions still gave 1.058 LSB, with
-the largest errors on the first ramp samples (scratch copy of the deck at
-ss_cold).
+lead-in conversions before its ramp. A first try with 32 ramp samples and two
+lead-in conversions still gave 1.058 LSB, with the largest errors on the first
+ramp samples (scratch copy of the deck at ss_cold).
 
 With 86 pF at vcmi and the present testbench, the overload error at ss_cold
 was 1.262 LSB against 0.561 with 22 pF (ramp error 0.672 LSB, held input
-offset 4.07 LSB), and ss_hot gave 0.300 LSB. A larger decoupling takes a
-smaller step from the top plates of an overrange conversion but returns it
-more slowly, and at ss_cold the stage gain moves with the amplifier's input
-common mode. 86 pF had been tried to give the sub-DAC boosters more margin of
+offset 4.07 LSB), and ss_hot gave 0.300 LSB. vcmi was not recorded in those
+runs. The likely cause is that a larger decoupling takes a smaller step from
+the top plates of an overrange conversion but returns it more slowly, while at
+ss_cold the stage gain moves with the amplifier's input common mode. 86 pF had been tried to give the sub-DAC boosters more margin of
 device stress (sub-DAC note).
 
 Two ramp lengths failed on the record itself. A 30-sample ramp after 16
