@@ -1,7 +1,13 @@
 whole converter at transistor level, sequencer in d_cosim, pn running
 .include $ROOT/cells/pipeline_adc.spice
 
-.param period=100n nlead=2 nramp=16 nsine=32 vfs=0.7 vover=0.84 vrec=0.35
+* 16 lead-in conversions: the first reset after the operating point lifted vcmi
+* by about 0.4 v with 22 pf on it, and the vcmi buffer took 1.5 us at ss_cold
+* to pull it back
+* 29 ramp samples, 35.3 lsb apart and 0.97 of vref/16, so the ramp meets
+* many phases of the output rounding and many stage inputs x. 28 samples put x
+* on six values only
+.param period=100n nlead=16 nramp=29 nsine=32 vfs=0.7 vover=0.84 vrec=0.35
 .param tramp0={nlead*period} tramp1={(nlead+nramp)*period} tsine={tramp1}
 .param amplitude={0.7*10**(-1/20)} fin={3/32/period}
 
