@@ -13,7 +13,7 @@ vclamp clamp_s 0 pwl(0 {clamp * vdd} 1.1u {clamp * vdd} 1.101u 0)
 rclamp clamp_s clamp 50
 xclamp nbias clamp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * top-level decoupling of vcmi
-cdec vcmi 0 10p
+xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
 * sub-dac top plates, 19 pF a side, on vcmi through their reset switches in phi1
 * (45 ns of each 100 ns conversion); their bottom plates sit on the low-impedance input

@@ -9,7 +9,7 @@ vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 
 xbias vdda 0 nbias pbias vcmi vcmo bias
-xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
 * residue of +-0.155 V at the amplifier input in phi2, zero in phi1 as with the
 * sub-dac top plates at vcmi; the steady input repeats +0.155 V, the alternating

@@ -10,7 +10,7 @@ vcm vcm_s 0 0.9
 rcm vcm_s vcm 5
 xdref vrefp vrefn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=96
+xdcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
 
 * the record starts 40 ns into a lead-in conversion, with phi1 and phi1e high,
 * so the operating point has the bottom plates on the input and the top plates

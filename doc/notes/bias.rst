@@ -42,8 +42,8 @@ phi1. A unity-gain OTA therefore buffers vref onto vcmi: an NMOS pair of
 20 x 1 um in weak inversion, a PMOS mirror of 80 x 1 um and a tail of about
 three core currents (64 uA at tt, 30 uA at ss_cold). Its output resistance is
 about 1/gm of the pair. The wide mirror keeps the pair saturated at ss_hot,
-where vref is highest. The buffer assumes the top level's vcmi decoupling of
-10 pF of MIM, which also makes its dominant pole. vcmi sits 5 to 17 mV below
+where vref is highest. The buffer was compensated for 10 pF of MIM at vcmi,
+which also makes its dominant pole. vcmi sits 5 to 17 mV below
 vref, the offset of the buffer with its pair at unequal drain voltages.
 
 bias_startup holds the recovery. With vcmi loaded by 10 pF and by 38 pF of top
@@ -52,6 +52,15 @@ at the start of a phi1 and returned a microsecond later. The testbench prints
 the share of the resulting 46 mV step that is left 100 ns later, the worse of
 the two signs. The row vcmi_recovery holds it at 10% at most. The diode stack
 alone left about 75% after one conversion.
+
+The top level now carries 21.6 pF at vcmi (12 MIMs of 30 x 30 um), the
+decoupling that holds the chain's rows at every corner (see the chain note),
+and bias_startup loads vcmi with the same. With it the buffer leaves 15.2% at
+tt, 24.2% at ss_hot, 29.6% at ss_cold and 10.3% at ff_cold (`signoff sim
+signoff/pipeline_adc.toml bias_startup --corner tt,ss_hot,ss_cold,ff_cold`,
+schematic), so the row is missed and stands on the pending list. The buffer's
+slew when it sinks a large step is the limit, and it must be redesigned for
+the larger load.
 
 vcmo is a divider of 80 and 33 kOhm from vdda onto a diode at 8 uA, which
 varies less over the corners than a diode and resistor fed by the core
