@@ -18,6 +18,17 @@ proc test {name body} {
     }
 }
 
+# writes text to a file under /tmp/FOLDER and returns its path
+proc scratch_file {folder name text} {
+    set folder [file join /tmp $folder]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 proc must_fail {body} {
     if {![catch {uplevel 1 $body}]} {
         error "expected an error"

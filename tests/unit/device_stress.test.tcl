@@ -1,15 +1,5 @@
 source [file join $root scripts device_stress.tcl]
 
-proc stress_test_file {name text} {
-    set folder [file join /tmp device_stress_test]
-    file mkdir $folder
-    set path [file join $folder $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # binary raw file as ngspice writes it: names after time, then one row per point
 proc stress_test_raw {name names rows {points -1}} {
     if {$points < 0} {
@@ -58,8 +48,8 @@ xnot a b c
 }
 
 test device_stress_flattens_hierarchy {
-    set cells [stress_test_file cells.spice $stress_test_cells]
-    set top [stress_test_file top.sp $stress_test_top]
+    set cells [scratch_file device_stress_test cells.spice $stress_test_cells]
+    set top [scratch_file device_stress_test top.sp $stress_test_top]
     set devices [stress::devices [list $top $cells] xdut]
     set expected {
         {xdut.xa.xm mos {y x 0 0}}
@@ -72,14 +62,14 @@ test device_stress_flattens_hierarchy {
 }
 
 test device_stress_unknown_subcircuit_fails {
-    set cells [stress_test_file cells2.spice [string map {" inner\n" " missing\n"} $stress_test_cells]]
-    set top [stress_test_file top.sp $stress_test_top]
+    set cells [scratch_file device_stress_test cells2.spice [string map {" inner\n" " missing\n"} $stress_test_cells]]
+    set top [scratch_file device_stress_test top.sp $stress_test_top]
     must_fail { stress::devices [list $top $cells] xdut }
 }
 
 test device_stress_missing_instance_fails {
-    set cells [stress_test_file cells.spice $stress_test_cells]
-    set top [stress_test_file top.sp $stress_test_top]
+    set cells [scratch_file device_stress_test cells.spice $stress_test_cells]
+    set top [scratch_file device_stress_test top.sp $stress_test_top]
     must_fail { stress::devices [list $top $cells] xother }
 }
 
@@ -136,6 +126,6 @@ test device_stress_missing_raw_fails {
 }
 
 test device_stress_text_is_not_raw {
-    set path [stress_test_file r7.raw "Title: test\nNo. Variables: 2\nValues:\n0 0 1\n"]
+    set path [scratch_file device_stress_test r7.raw "Title: test\nNo. Variables: 2\nValues:\n0 0 1\n"]
     must_fail { stress::read_raw $path }
 }
