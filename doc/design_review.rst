@@ -209,7 +209,9 @@ revision answers each one. Figures are from the schematic, by the
      - The cascode node is held as in sar_boot, every stack node is tied,
        and the top-plate reset is a PMOS alone.
      - dac_stress with the inputs at the rails and the overrange conversions
-       (row dac_stress): 1.949 V at ff_cold, the largest of the four corners.
+       (row dac_stress): 2.35 V on the first sized cut, 1.952 V at ff_cold
+       now, where the booster of the bus switch sees its bus dip below vssa.
+       The row is missed by 2 mV and stands on the pending list.
    * - R14
      - Only the +5Vref/8 comparator was searched.
      - makes the offset figure not the worst comparator
