@@ -47,25 +47,30 @@ failures).
 Results
 -------
 
-These figures are from the schematic with estimated wire loads,
-`signoff sim signoff/pipeline_adc.toml chain --corner CORNER -j 1`, with
-22 pF at vcmi.
+These figures are from the `make check` run on a clean clone of this
+revision, with the extracted residue amplifier core and the other blocks as
+schematics with estimated wire loads, and 22 pF at vcmi.
 
 =====================  =========  ======  ======  =======  =======
 figure                 limit      tt      ss_hot  ss_cold  ff_cold
 =====================  =========  ======  ======  =======  =======
-ramp_error_lsb         1 LSB      0.592   0.519   0.824    0.721
-overload_error_lsb     1 LSB      0.000   0.328   0.561    0.041
+ramp_error_lsb         1 LSB      0.626   0.634   0.695    0.558
+overload_error_lsb     1 LSB      0.000   0.635   1.230    0.544
 overrange_unsaturated  0          0       0       0        0
-ra_peak_fraction       0.95       0.705   0.654   0.748    0.740
-power_mw               2.5 mW     2.125   1.924   1.326    2.235
-sndr_db                56 dB      58.83
-held_input_offset_lsb  (none)     1.10    1.08    3.87     1.00
+ra_peak_fraction       0.95       0.705   0.650   0.756    0.752
+power_mw               2.5 mW     2.116   1.915   1.301    2.194
+sndr_db                56 dB      60.00
+sfdr_db                (none)     64.97
+beta1                  (none)     4.057   3.805   4.339    4.366
+held_input_offset_lsb  (none)     0.72    1.35    2.91     1.22
 =====================  =========  ======  ======  =======  =======
 
-Before output rounding the ramp errors are 0.34, 0.38, 0.64 and 0.36 LSB (the
-same fit, recomputed from the recorded codes). The two largest at ss_cold,
--0.64 and -0.57 LSB, are on samples with d1 = -3 and 3 and |x| above 0.1 V.
+The overload error at ss_cold misses its row and stands on the pending list
+(see Design failures). The schematic core gave 0.561 LSB there with the same
+testbench.
+
+With the schematic core, before output rounding, the ramp errors were 0.34,
+0.38, 0.64 and 0.36 LSB (the same fit, recomputed from the recorded codes).
 
 Design failures
 ---------------
@@ -121,6 +126,18 @@ runs. The likely cause is that a larger decoupling takes a smaller step from
 the top plates of an overrange conversion but returns it more slowly, while at
 ss_cold the stage gain moves with the amplifier's input common mode. 86 pF had been tried to give the sub-DAC boosters more margin of
 device stress (sub-DAC note).
+
+With the extracted amplifier core the overload error at ss_cold is 1.230 LSB,
+against 0.561 LSB with the schematic core. Three changes were run at ss_cold
+(`signoff sim signoff/pipeline_adc.toml chain --corner ss_cold` on scratch
+copies) and none met the row: 86 pF at vcmi gave 1.262 LSB (schematic core),
+the vcmi buffer in the bias with twice its tail current 1.147 LSB, and with
+four times its tail current 1.763 LSB, where vcmi_recovery was met at every
+corner and the power at tt rose to 2.23 mW. The error does not fall with a
+faster vcmi, so the buffer is not its cause. The figure compares two
+conversions of one input whose PN signs can differ, so up to one SAR code
+(0.6 LSB) of it is quantisation, and the rest is not yet explained. The circuit
+is left as it was and the row stands on the pending list.
 
 Two ramp lengths failed on the record itself. A 30-sample ramp after 16
 lead-in conversions lost d1 = 3 with pn = -1 at ss_cold and ss_hot, because the
