@@ -131,9 +131,9 @@ With the extracted amplifier core the overload error at ss_cold is 1.230 LSB,
 against 0.561 LSB with the schematic core. Three changes were run at ss_cold
 (`signoff sim signoff/pipeline_adc.toml chain --corner ss_cold` on scratch
 copies) and none met the row: 86 pF at vcmi gave 1.262 LSB (schematic core),
-the vcmi buffer in the bias with twice its tail current 1.147 LSB, and with
-four times its tail current 1.763 LSB, where vcmi_recovery was met at every
-corner and the power at tt rose to 2.23 mW. The error does not fall with a
+the vcmi buffer in the bias with twice its tail current 1.147 LSB (2.23 mW
+at tt), and with four times its tail current 1.763 LSB, where vcmi_recovery
+was met at every corner. The error does not fall with a
 faster vcmi, so the buffer is not its cause. The figure compares two
 conversions of one input whose PN signs can differ, so up to one SAR code
 (0.6 LSB) of it is quantisation, and the rest is not yet explained. The circuit
