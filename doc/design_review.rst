@@ -157,8 +157,9 @@ Review of the first landed circuits
 
 The netlists, testbenches and notes of the first landing were read again with
 short checks on the kit's models. The cases below were raised there, and the
-revision answers each one. Figures are from the schematic, by the
-`signoff sim` runs named in the block notes.
+revision answers each one. Figures are from the schematic, or from the
+extracted core where the row names the residue amplifier, by the runs named
+in the block notes.
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +230,10 @@ revision answers each one. Figures are from the schematic, by the
      - costs SNDR under blockers
      - The CMFB crosses over at 4.2 to 10.7 MHz, and the chain converts an
        in-range input right after each overrange one.
-     - row overload_recovery on the chain at every corner.
+     - row overload_recovery on the chain at every corner: 0.000 to 0.635 LSB
+       at tt, ss_hot and ff_cold, 1.230 LSB at ss_cold with the extracted
+       core, which stands on the pending list after three changes that did
+       not meet it (chain note).
    * - R17
      - A strong-inversion tail would sit in triode with 0.19 V across it at
        ss_cold.
