@@ -58,11 +58,9 @@ let switches = switches + onoise_total.m.xsar.xsp.xn.msky130_fd_pr__nfet_01v8^2
 let switches = switches + onoise_total.m.xsar.xsn.xn.msky130_fd_pr__nfet_01v8^2
 let amplifier_uv = sqrt(onoise_total^2 - switches)*1e6
 let switches_uv = sqrt(switches)*1e6
-let loads_uv = sqrt(onoise_total_r.xdut.xrlp.rbody^2 + onoise_total_r.xdut.xrln.rbody^2)*1e6
 let ra_noise_uv = amplifier_uv/ac1.gain
 echo "ra_noise_output_uv = $&amplifier_uv"
 echo "ra_noise_switches_uv = $&switches_uv"
-echo "ra_noise_loads_uv = $&loads_uv"
 echo "ra_noise_uv = $&ra_noise_uv"
 .endc
 .end

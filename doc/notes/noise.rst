@@ -76,15 +76,16 @@ Results
 Figures from ``signoff sim signoff/pipeline_adc.toml noise_sampling
 noise_residue_amp noise_sar_comparator --corner tt,ss_hot,ss_cold,ff_cold``,
 schematic, with the sub-DAC of 16 units of 24 x 24 um a side and the
-amplifier with its push-pull CMFB.
+extracted residue amplifier core with its push-pull CMFB, whose two lines
+were rerun after its layout was drawn.
 
 =========================  ======  ======  =======  =======
 figure (uV rms)            tt      ss_hot  ss_cold  ff_cold
 =========================  ======  ======  =======  =======
 sampling kT/C              14.7    16.1    14.3     13.5
 equivalent pF a side       38.4    38.0    31.7     35.3
-RA, at its input           93.9    102.1   77.6     89.2
-SAR kT/C, at SAR input     53.8    58.9    48.7     50.0
+RA, at its input           90.7    99.2    73.8     82.9
+SAR kT/C, at SAR input     56.0    61.3    49.2     51.7
 SAR comparator, SAR input  420     434     335      390
 =========================  ======  ======  =======  =======
 
@@ -106,7 +107,8 @@ lower estimate.
 
 res_high_po makes noise in ``.noise``. The kit's subcircuit has two R elements
 (rhead, rbody) whose models leave noise on, and the per-device summary of
-noise_residue_amp at tt lists ``r.xdut.xrlp.rbody`` with 43 uV of thermal noise
+noise_residue_amp at tt, in a run on the schematic core, listed
+``r.xdut.xrlp.rbody`` with 43 uV of thermal noise
 at the top plates and no flicker term. KLU is known to break ``.noise`` in
 this ngspice, so every noise testbench sets ``.options sparse``. The effect of
 KLU on these decks was not measured.
