@@ -98,6 +98,17 @@ cases are listed as pending with their figures. bias_startup did not run at
 the crossings, because its post-processing holds the design current of the
 locked corners only, and fails elsewhere.
 
+The amplifier's testbenches and dac_stress were run again at the five
+crossings after the core was drawn (`signoff sim doc/crossings/crossings.toml
+bias_startup ra_gain cmfb_loop dac_stress --corner ... --samples 0`), with the
+extracted core. Slow and hot with the passives low the gain is 2.962, the
+settling 5.83 time constants and the CMFB's DC gain 7.6 dB, with the output
+common mode 55 mV above vcmo. Every other crossing settles in 7.10 time
+constants or more, and the weaker CMFB side is 11.7 uA or more. bias_startup
+still does not run at these five corners, because its post-processing holds
+design currents for the locked corners and the supply and temperature
+crossings only.
+
 Sub-DAC
 -------
 
@@ -110,7 +121,7 @@ largest device voltage V (at most 1.95)  1.960         1.791       1.963        
 
 The reference settling row (sub_dac_reference_settling) holds at every
 crossing, at 7.9 ns at most. The device stress exceeds 1.95 V at 1.89 V by up
-to 13 mV, in the booster hold gates (xh1, xh2) and the phi1e buffer, whose
+to 13 mV (21 mV, 1.971 V, in the rerun with the drawn core), in the booster hold gates (xh1, xh2) and the phi1e buffer, whose
 nodes overshoot the supply rails on fast edges. This is listed as pending
 with its figure.
 

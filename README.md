@@ -16,32 +16,45 @@ This IP is a 10-bit, 10 MS/s pipelined analog-to-digital converter for the recei
 
 ## Results
 
-All figures come from one run of `make check` on a clean clone of this revision (the `signoff run` of signoff/pipeline_adc.toml, verdict SIGNOFF OPEN), and all are from the schematic with estimated wire loads: no block is drawn or extracted yet, and the model does not exist yet.
+All figures come from one run of `make check` on a clean clone of this revision (`signoff run` of signoff/pipeline_adc.toml, verdict SIGNOFF OPEN, and of signoff/residue_amp.toml, verdict SIGNOFF PASS). The residue amplifier core is drawn and every row that simulates it uses its extracted netlist (capacitance only); the other blocks are schematics with estimated wire loads. The model and the calibration logic do not exist yet.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| chain SNDR after correction, 32 samples, -1 dBFS at 0.94 MHz | at least 56 dB | 58.6 dB | | | |
-| chain SFDR after correction (printed, no row) | | 64.2 dB | | | |
-| chain ramp error, 16 samples | at most 1 LSB | 0.84 | 0.92 | 0.86 | 0.87 |
-| analog power while converting | at most 2.5 mW | 1.46 mW | 1.35 | 0.83 | 1.48 |
-| stage gain beta1 fitted on the chain ramp | | 3.81 | 3.65 | 4.04 | 3.98 |
-| residue amplifier gain at zero input | 3.0 to 5.0 | 4.04 | 3.88 | 4.25 | 4.19 |
-| fifth-order inverse fit residual of the stage | at most 0.5 LSB | 0.142 | 0.143 | 0.152 | 0.187 |
-| amplifier supply rejection at 10 MHz, worst of 30 samples | at least 40 dB | 58.6 dB | | | |
-| CMFB phase margin | at least 60 deg | 84.5 | 83.8 | 87.1 | 86.5 |
-| bias start-up | at most 5 us | 0.063 | 0.061 | 0.068 | 0.047 |
-| sub-ADC comparator offset sigma, 30 samples | at most 10 mV | 4.79 mV | | | |
-| sub-ADC offset mean and 3 sigma, 30 samples | within ±42 mV | -16.7 to 12.0 mV | | | |
+| chain SNDR after correction, 32 samples, -1 dBFS at 0.94 MHz | at least 56 dB | 60.0 dB | | | |
+| chain SFDR after correction (printed, no row) | | 65.0 dB | | | |
+| chain ramp error, 29 samples | at most 1 LSB | 0.63 | 0.63 | 0.69 | 0.56 |
+| in-range conversion after an overrange one | at most 1 LSB | 0.00 | 0.64 | **1.23** | 0.54 |
+| analog power while converting | at most 2.5 mW | 2.12 mW | 1.92 | 1.30 | 2.19 |
+| stage gain beta1 fitted on the chain ramp | | 4.06 | 3.81 | 4.34 | 4.37 |
+| residue amplifier gain at zero input, extracted | 3.0 to 5.0 | 3.82 | 3.58 | 4.06 | 3.99 |
+| amplifier settling in phi2, extracted | at least 7 time constants | 9.34 | 7.38 | 7.75 | 7.92 |
+| I_tail·R_L, worst of 30 samples, extracted | at least 1.1 V | 1.96 | 2.14 | 1.19 | 1.56 |
+| tail current sigma over mean, 30 samples | at most 3% | | | 2.60% | |
+| fifth-order inverse fit residual of the stage, extracted | at most 0.5 LSB | 0.168 | 0.132 | 0.209 | 0.209 |
+| amplifier supply rejection at 10 MHz, worst of 30 samples, extracted | at least 40 dB | 55.2 dB | 53.9 | 41.8 | 52.8 |
+| CMFB phase margin, extracted | at least 60 deg | 76.7 | 80.8 | 75.6 | 67.9 |
+| weaker CMFB side (injector or sink), extracted | at least 10 uA | 19.5 | 18.3 | 26.2 (20.0 worst of 30; 31.3 at 1.89 V) | 39.2 |
+| bias start-up | at most 5 us | 0.25 | 0.19 | 0.32 | 0.25 |
+| vcmi disturbance left after one conversion | at most 10% | **15.2** | **24.2** | **29.6** | 10.3 |
+| sub-DAC level error, mean ± 3 sigma of 30 samples | within ±0.5 LSB | -0.051 to 0.044 | | | |
+| sub-DAC PN step error, mean ± 3 sigma of 30 samples | within ±0.5 LSB | -0.025 to 0.030 | | | |
+| sub-DAC reference settling to 0.1 LSB | at most 44.9 ns | 5.2 | 6.8 | 7.5 | 4.3 |
+| largest device voltage in the sub-DAC, inputs at the rails | at most 1.95 V | 1.879 | 1.840 | 1.791 | 1.950 |
+| sub-ADC comparator offset sigma, 30 samples (outer / inner) | at most 10 mV | 4.79 / 2.98 mV | | | |
+| sub-ADC threshold shift for ±50 mV of input common mode | at most 50 mV | **102.0** | **102.5** | **101.5** | **102.0** |
 | sub-ADC strobe delay after phi1e | 0.3 to 0.6 ns | 0.436 | 0.538 | 0.532 | 0.349 |
 | SAR comparator decision, 1.5 mV input | at most 1.5 ns | 0.659 | 0.873 | 0.785 | 0.490 |
-| SAR range with strays, fraction of Vref | at least 0.9 | 0.939 | 0.950 | 0.949 | 0.928 |
-| largest ramp residue, fraction of the SAR range | at most 0.95 | 0.729 | 0.690 | 0.744 | 0.760 |
-| previous residue left on the SAR top plates | at most 0.05% | 0.0088% | 0.0001% | 0.0020% | 0.00003% |
-| kickback in the sampled top plates | at most 0.1 LSB | 0.010 | 0.012 | 0.013 | 0.017 |
+| SAR range with strays, fraction of Vref | at least 0.9 | 0.939 | 0.949 | 0.950 | 0.928 |
+| largest ramp residue, fraction of the SAR range | at most 0.95 | 0.705 | 0.650 | 0.756 | 0.752 |
+| previous residue left on the SAR top plates | at most 0.05% | 0.0009% | 0.0006% | 0.00002% | 0.0007% |
+| kickback in the sampled top plates | at most 0.1 LSB | 0.012 | 0.009 | 0.043 | 0.032 |
+| sampling kT/C, estimate from .noise | at most 23 uV | 14.7 | 16.1 | 14.3 | 13.5 |
+| SAR comparator noise at its input, estimate from .noise | at most 370 uV | **420** | **434** | 335 | **390** |
+| residue amplifier noise at its input, estimate from .noise, extracted | at most 55 uV | **90.7** | **99.2** | **73.8** | **82.9** |
 | largest d1 in test mode with 0.3 V at the input | 0 | 0 | 0 | 0 | 0 |
 | overrange conversions not at the end code | 0 | 0 | 0 | 0 | 0 |
 
-Rows with a single figure are held at the typical corner. The ramp's beta3 and beta5 are printed by the chain testbench too, but 16 ramp samples quantised by the 9-bit SAR leave them poorly determined (beta3 of 0.05 at tt and -6.6 at ff_cold), so the correction uses a fifth-order odd inverse fitted directly. The rows of the model, the calibration logic, its test mode and the logic flow are not built yet and stand in signoff/pending with the other open items.
+Figures in bold miss their limits and stand on the pending list with their reasons. The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in LVS, on 29,371 um². Rows with a single figure are held at the typical corner. The rows of the model, the calibration logic, its test mode and the logic flow are not built yet and stand in signoff/pending with the other open items.
 
 ## Using it
 
