@@ -153,36 +153,40 @@ the noise note).
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, from
-`signoff sim signoff/pipeline_adc.toml BENCH --corner CORNER` on this
-revision (the mismatch rows with `--samples 30`).
+The figures are from the `make check` run on a clean clone of this revision
+(its spec/values.csv). The sub-DAC is its schematic with estimated wire loads;
+the residue, kickback, memory and chain rows also carry the extracted residue
+amplifier core. The mismatch rows run 30 samples at tt.
 
 ==========================================  =========  ===================================
 figure                                      limit      value
 ==========================================  =========  ===================================
-level_error_lsb, mean and 3 sigma, 30       ±0.5 LSB   -0.046 to 0.035 (sigma 0.014)
+level_error_lsb, mean and 3 sigma, 30       ±0.5 LSB   -0.051 to 0.044
 samples at tt
-pn_step_error_lsb, mean and 3 sigma, 30     ±0.5 LSB   -0.034 to 0.033 (sigma 0.011)
+pn_step_error_lsb, mean and 3 sigma, 30     ±0.5 LSB   -0.025 to 0.030
 samples at tt
-reference_settling_ns                       44.9 ns    5.26 (tt), 6.85 (ss_hot),
-                                                       7.51 (ss_cold), 4.30 (ff_cold)
-max_device_v (dac_stress)                   1.95 V     1.8647 (tt), 1.8595 (ss_hot),
-                                                       1.7913 (ss_cold), 1.9487 (ff_cold)
-residue.inverse_error_lsb                   0.5 LSB    0.159 (tt), 0.120 (ss_hot),
-                                                       0.178 (ss_cold), 0.190 (ff_cold)
-kickback.kickback_lsb                       0.1 LSB    0.020 (tt), 0.010 (ss_hot),
-                                                       0.036 (ss_cold), 0.019 (ff_cold)
-ra_memory.memory_pct                        0.05%      0.0088 (tt)
-chain.sndr_db                               56 dB      57.42 (tt)
-chain.ramp_error_lsb                        1 LSB      0.803 (tt), 0.774 (ss_hot),
-                                                       0.920 (ss_cold), 0.917 (ff_cold)
-chain.power_mw                              2.5 mW     1.680 (tt), 1.572 (ss_hot),
-                                                       1.061 (ss_cold), 1.732 (ff_cold)
-chain.ra_peak_fraction                      0.95       0.787 (tt), 0.729 (ss_hot),
-                                                       0.826 (ss_cold), 0.854 (ff_cold)
+reference_settling_ns                       44.9 ns    5.23 (tt), 6.76 (ss_hot),
+                                                       7.53 (ss_cold), 4.33 (ff_cold)
+max_device_v (dac_stress)                   1.95 V     1.879 (tt), 1.840 (ss_hot),
+                                                       1.791 (ss_cold), 1.950 (ff_cold)
+residue.inverse_error_lsb                   0.5 LSB    0.168 (tt), 0.132 (ss_hot),
+                                                       0.209 (ss_cold), 0.209 (ff_cold)
+kickback.kickback_lsb                       0.1 LSB    0.012 (tt), 0.009 (ss_hot),
+                                                       0.043 (ss_cold), 0.032 (ff_cold)
+ra_memory.memory_pct                        0.05%      0.0009 (tt), 0.0006 (ss_hot),
+                                                       0.00002 (ss_cold), 0.0007 (ff_cold)
+chain.sndr_db                               56 dB      60.00 (tt)
+chain.ramp_error_lsb                        1 LSB      0.626 (tt), 0.634 (ss_hot),
+                                                       0.695 (ss_cold), 0.558 (ff_cold)
+chain.power_mw                              2.5 mW     2.116 (tt)
+chain.ra_peak_fraction                      0.95       0.705 (tt), 0.650 (ss_hot),
+                                                       0.756 (ss_cold), 0.752 (ff_cold)
 ==========================================  =========  ===================================
 
-The reference settles to 0.1 LSB within 7.6 ns of the start of phi2, and its
+The device stress at ff_cold meets its row by 0.1 mV, and exceeds it at the
+1.89 V crossings (crossing note).
+
+In the runs that sized it, the reference settled to 0.1 LSB within 7.6 ns of the start of phi2, and its
 difference at the end of phi2 is within 0.0002 LSB of 0.8 V at every corner
 (reference_settling_lsb). With the 75 fF array the chain gave 58.6 dB, ramp
 errors of 0.84, 0.92 and 0.86 LSB (tt, ss_hot, ss_cold) and 1.46 mW at tt, and
