@@ -17,14 +17,28 @@ proc blocks::simulate {name source args} {
     variable header
     variable netlist
     global root
-    decks::write $folder $name [file join $root $source] $header $netlist $root {*}$args
+    set cells $netlist
+    if {[dict exists $args netlist]} {
+        set cells [dict get $args netlist]
+        dict unset args netlist
+    }
+    decks::write $folder $name [file join $root $source] $header $cells $root {*}$args
     return [decks::run $folder $name]
 }
 
-# stage residue transfer on transistors: residue.sp's ramp, {vin d1 pn y} a point
-proc blocks::transfer {} {
+# the corner's netlist with CELL's schematic in place of its extraction
+proc blocks::schematic_netlist {cell} {
     variable folder
-    simulate transfer benches/residue.sp klu 1
+    variable netlist
+    global root
+    return [decks::swap_cell $netlist $cell [file join $root cells $cell.spice] \
+        [file join $folder cells.schematic_$cell.spice]]
+}
+
+# stage residue transfer on transistors: residue.sp's ramp, {vin d1 pn y} a point
+proc blocks::transfer {{name transfer} args} {
+    variable folder
+    simulate $name benches/residue.sp klu 1 {*}$args
     return [transfer::residue_points [samples::read [file join $folder residue_samples.txt] 11]]
 }
 

@@ -83,3 +83,51 @@ proc decks::run {folder name} {
     }
     return $log
 }
+
+# Writes PATH, a copy of NETLIST with the subcircuit CELL taken out and the file
+# SCHEMATIC included in its place. The cell must be defined exactly once in
+# each, so that a renamed or missing subcircuit cannot leave the copy unchanged.
+proc decks::swap_cell {netlist cell schematic path} {
+    foreach file [list $netlist $schematic] {
+        if {![file readable $file]} {
+            error "missing $file"
+        }
+    }
+    set channel [open $schematic r]
+    set text [read $channel]
+    close $channel
+    set defined [regexp -all -nocase -line "^\\s*\\.subckt\\s+$cell\\M" $text]
+    if {$defined != 1} {
+        error "$schematic defines $cell $defined times"
+    }
+
+    set channel [open $netlist r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept {}
+    set inside 0
+    set found 0
+    foreach line $lines {
+        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\M" $line]} {
+            set inside 1
+            incr found
+            continue
+        }
+        if {$inside} {
+            if {[regexp -nocase {^\s*\.ends\M} $line]} {
+                set inside 0
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    if {$found != 1 || $inside} {
+        error "$netlist holds $cell $found times or leaves it open"
+    }
+
+    set channel [open $path w]
+    puts $channel [string trimright [join $kept \n]]
+    puts $channel ".include $schematic"
+    close $channel
+    return $path
+}

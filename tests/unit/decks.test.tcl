@@ -46,3 +46,32 @@ test decks_bad_inputs_fail {
     scratch_file decks_test plain.spice "* no switch\n.option num_threads=1\n"
     must_fail { decks::write $folder run [file join $folder source.sp] [file join $folder plain.spice] $cells /project mismatch 5 }
 }
+
+test decks_swap_cell_replaces_only_that_cell {
+    set folder [deck_inputs]
+    scratch_file decks_test corner.spice "* amp, extracted\n.subckt amp a b\nX0 a b nfet w=1\nC0 a 0 1f\n.ends amp\n.subckt top a\nxa a 0 amp\n.ends\n"
+    scratch_file decks_test amp.spice ".subckt amp a b\nxn a b nfet w=2\n.ends\n"
+    set path [decks::swap_cell [file join $folder corner.spice] amp [file join $folder amp.spice] \
+        [file join $folder swapped.spice]]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set expected [list "* amp, extracted" ".subckt top a" "xa a 0 amp" ".ends" \
+        ".include [file join $folder amp.spice]"]
+    if {$lines ne $expected} { error "swapped netlist reads $lines" }
+}
+
+test decks_swap_cell_missing_or_doubled_fails {
+    set folder [deck_inputs]
+    set out [file join $folder swapped.spice]
+    scratch_file decks_test amp.spice ".subckt amp a b\n.ends\n"
+    scratch_file decks_test twice.spice ".subckt amp a b\n.ends\n.subckt amp a b\n.ends\n"
+    scratch_file decks_test open.spice ".subckt amp a b\nX0 a b nfet w=1\n"
+    scratch_file decks_test ampx.spice ".subckt ampx a b\n.ends\n"
+    must_fail { decks::swap_cell [file join $folder cells.spice] amp [file join $folder amp.spice] $out }
+    must_fail { decks::swap_cell [file join $folder twice.spice] amp [file join $folder amp.spice] $out }
+    must_fail { decks::swap_cell [file join $folder open.spice] amp [file join $folder amp.spice] $out }
+    must_fail { decks::swap_cell [file join $folder ampx.spice] amp [file join $folder amp.spice] $out }
+    must_fail { decks::swap_cell [file join $folder amp.spice] amp [file join $folder none.spice] $out }
+    must_fail { decks::swap_cell [file join $folder amp.spice] amp [file join $folder ampx.spice] $out }
+}
