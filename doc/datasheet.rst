@@ -110,7 +110,10 @@ stand on the project's open list with their reasons.
 The run named in the tables had a vcmi buffer of ten tail units, where this
 revision has three. The rows that depend on it (vcmi_recovery, dac_stress,
 overload_recovery, analog_power and the chain rows) are given for this
-revision in the README and in the bias and chain notes.
+revision in the README and in the bias and chain notes. That run's
+test_mode_a1 held a1 against the extracted stage. Against the schematic stage
+this revision gives 0.889, 0.551, 0.787 and 0.985% at tt, ss_hot, ss_cold and
+ff_cold (model note).
 
 .. include:: datasheet_tables.rst
 
@@ -180,7 +183,7 @@ frames        bits                 content
 
 A tester compares a1 with 1/beta1 of the stage, referred to the SAR range, and
 a3 and a5 with their expected ranges. The test_mode_a1 row gives the model's
-figure against the transistors' beta1 at each corner.
+figure against beta1 of the schematic stage at each corner.
 
 Plots
 -----

@@ -85,7 +85,7 @@ Findings on the plan
      - costs margin on test_mode_a1
      - Error budgeted at 2.5% of the 3% limit.
      - test_mode, the model with the calibration logic in test mode against
-       beta1 of the transistor stage: 0.50 to 0.69% at the four corners.
+       beta1 of the schematic stage: 0.55 to 0.99% at the four corners.
    * - R7
      - Rows can pass with the circuit dead: a comparator that never toggles,
        a constant chain output, a start-up branch that never turns off, a
@@ -285,3 +285,9 @@ in the block notes.
        converts with the worst.
      - sub_dac_mismatch prints the reference settling (row
        sub_dac_reference_settling, 4.3 to 7.5 ns to 0.1 LSB).
+   * - R22
+     - The schematic wrote fingered devices as one wide device, in another
+       model bin, and gained 2.5 to 4.5% more than the layout.
+     - blocks test_mode_a1
+     - Every device written as drawn.
+     - test_mode, against the schematic stage: 0.55 to 0.99%.

@@ -168,13 +168,16 @@ ss, -40 C, 1.89 V (row cmfb_headroom_crossing holds the nominal sample).
 
 Hot and fast the constant-gm bias raises the core current to 26.8 uA at
 1.71 V and 33.7 uA at 1.89 V, and the tail to about 890 and 1180 uA. The pair
-then runs at gm/Id of 3.2 and 2.7 (schematic operating points), and the
+then runs at gm/Id of 3.2 and 2.6 (schematic operating points), and the
 injectors carry 235 and 338 uA a side, whose output resistance takes part of
 the gain. The gain of 3.12 at ff, 85 C, 1.71 V is the lowest of all cases, 4%
 above the specification's 3.0. At 1.71 V there the CMFB has 19 dB of DC gain,
 and the output common mode sits 27 mV above vcmo, which is 1.085 V there
 (44 mV at the worst of 30 samples). In the schematic the amplifier and bias
-draw 1.26 mA at ff, 85 C, 1.71 V and 1.66 mA at 1.89 V.
+draw 1.25 mA at ff, 85 C, 1.71 V and 1.65 mA at 1.89 V. The schematic figures
+are operating points of a scratch copy of the ra_gain testbench with the
+device currents printed (`signoff sim --schematic --corner ff_cold --at
+temp=85 --at vdd=1.71,1.89`).
 
 ra_psrr runs its 30 samples at each locked corner, on the extracted core: the
 worst samples give 55.16 dB at tt, 53.88 dB at ss_hot, 41.83 dB at ss_cold and

@@ -194,9 +194,12 @@ test_mode bench
 
 ``test_mode`` (benches/test_mode.tcl) runs the transfer and SAR range decks,
 fits beta_0 to beta_5 and the PN amplitude on all the points, and runs the
-model in test mode with matched units and no noise or offsets. It decodes the
-72 read-out bits into a1, a3 and a5 (scripts/serial.tcl), checks a1 against
-the register, and prints ``a1_error_pct`` = (a1 beta_1 / rho - 1) 100. The two
+model in test mode with matched units and no noise or offsets. The model
+carries the extracted stage. The transfer deck runs a second time with the
+amplifier's schematic in place of its extraction, and its beta_1 is the
+reference. The bench decodes the 72 read-out bits into a1, a3 and a5
+(scripts/serial.tcl), checks a1 against the register, and prints
+``a1_error_pct`` = (a1 beta_1,schematic / rho - 1) 100. The two
 residue levels sit about 119 SAR codes apart and nothing dithers them, so the
 model runs twice, with beta_0 as fitted and half a SAR LSB higher, and the
 larger error is printed.
@@ -251,20 +254,23 @@ them (the amplifier and the SAR sampling at the SAR top plates, the
 comparator at its input, the sampling at the stage input).
 
 The test_mode bench gave, from ``signoff sim signoff/pipeline_adc.toml
-test_mode --corner tt,ss_hot,ss_cold,ff_cold -j 1`` on the same netlists:
+test_mode --corner CORNER`` at each corner on this revision:
 
 =====================  =======  =======  =======  =======
 figure                 tt       ss_hot   ss_cold  ff_cold
 =====================  =======  =======  =======  =======
-a1_error_pct           0.653    0.688    0.499    0.688
-a1_error_fitted_pct    -0.136   0.688    -0.248   0.688
-a1_error_shifted_pct   0.653    -0.146   0.499    -0.045
-chord_error_pct        0.230    0.248    0.372    0.244
-beta1                  3.7809   3.5541   4.0278   3.9423
+a1_error_pct           0.889    0.551    0.787    0.985
+a1_error_fitted_pct    0.098    0.551    0.037    0.985
+a1_error_shifted_pct   0.889    0.551    0.787    0.251
+chord_error_pct        0.236    0.278    0.372    0.246
+beta1                  3.7776   3.5389   4.0287   3.9431
+beta1_schematic        3.7898   3.5493   4.0393   3.9540
 =====================  =======  =======  =======  =======
 
-The two offsets differ by half a SAR LSB and the errors by 0.7 to 0.8%, the
-quantisation of the two levels. The limit is 3%.
+Where the two offsets give different a1, they differ by half a SAR LSB and the
+errors by 0.7 to 0.8%, the quantisation of the two levels. At ss_hot both land
+on the same a1. beta1 of the schematic stage is 0.3% above the extracted one,
+because the wiring adds about 45 fF to each amplifier input. The limit is 3%.
 
 Planted fault
 -------------
@@ -319,8 +325,9 @@ stand-in of the same interface. A gprof run of the Verilated model put 32% of
 the time in the logic's multiplier (rtl/calibration_multiplier.sv), 13% in the
 rest of the logic, 7% in adc_model and 43% in Verilator's common evaluation
 code. Compiling with -O3, link-time optimisation or gcc profile feedback
-changed the time by less than 10%. The test_mode bench took 66 to 78 s a
-corner.
+changed the time by less than 10%. The test_mode bench took 283 to 333 s of
+CPU a corner with the four corners running at once, most of it in its two
+residue transients.
 
 Design failures
 ---------------

@@ -96,19 +96,21 @@ and top-plate reset, whose noise alone is counted. The first array, 16 units
 of 75 fF a side, gave 71.3 uV at tt.
 
 The residue amplifier is about 1.8 times its budget at ss_hot. At tt on the
-schematic core it gives 92.3 uV at its input, and the per-device totals of
-``.noise`` (the testbench's deck from `signoff sim signoff/pipeline_adc.toml
-noise_residue_amp --corner tt --schematic`, rerun by hand with the totals of the
-amplifier's devices printed) are 218 uV at the SAR top plates from each input
-device, 73 uV from each injector and 44 uV from each sink floor device, against
-365 uV in all. The input pair is therefore about 70% of the noise power, mostly
-flicker noise. Meeting 55 uV needs about four times the pair's gate area, which
-loads the settling at ss_hot and redraws the core.
+schematic core it gives 92.1 uV at its input (100.6 uV at ss_hot), and the
+per-device totals of ``.noise`` (a scratch copy of the testbench with the
+totals of the amplifier's devices printed, by `signoff sim --schematic
+--corner tt,ss_hot`) are 208 uV at the SAR top plates from each side of the
+input pair (four units), 72 uV from each injector and 44 uV from each sink
+floor device, against 356 uV in all. The input pair is therefore about 68% of
+the noise power, mostly flicker noise. Meeting 55 uV needs about four times
+the pair's gate area, which loads the settling at ss_hot and redraws the core.
 
 Three pairs of larger area were run on the schematic core at tt and ss_hot
 (`signoff sim signoff/pipeline_adc.toml noise_residue_amp ra_gain --corner
 tt,ss_hot --schematic` on a scratch edit of the cell, the same W/L at the same
-tail current). The schematic core gives 92.3 and 99.8 uV as it is.
+tail current). These runs were made while the schematic still wrote the pair,
+tail and injectors as single wide devices, which gained about 3% more than the
+drawn fingers; their first row is that cell as it was.
 
 ==============  =====================  ======================  =========
 input pair      noise tt / ss_hot, uV  settling ss_hot, tau    gain tt
