@@ -69,9 +69,11 @@ held_input_offset_lsb  (none)     0.72    1.35    2.91     1.22
 
 The overload error at ss_cold misses its row and stands on the pending list
 (see Design failures). The schematic core gave 0.561 LSB there with the same
-testbench.
+testbench, in a run made while the amplifier's schematic still wrote its
+fingered devices as single wide devices and gained about 3% more than the
+layout (residue amplifier note).
 
-With the schematic core, before output rounding, the ramp errors were 0.34,
+With that schematic core, before output rounding, the ramp errors were 0.34,
 0.38, 0.64 and 0.36 LSB (the same fit, recomputed from the recorded codes).
 
 Design failures
@@ -121,8 +123,8 @@ lead-in conversions before its ramp. A first try with 32 ramp samples and two
 lead-in conversions still gave 1.058 LSB, with the largest errors on the first
 ramp samples (scratch copy of the deck at ss_cold).
 
-With 86 pF at vcmi and the present testbench, the overload error at ss_cold
-was 1.262 LSB against 0.561 with 22 pF (ramp error 0.672 LSB, held input
+With 86 pF at vcmi, the present testbench and the earlier schematic core, the
+overload error at ss_cold was 1.262 LSB against 0.561 with 22 pF (ramp error 0.672 LSB, held input
 offset 4.07 LSB), and ss_hot gave 0.300 LSB. vcmi was not recorded in those
 runs. The likely cause is that a larger decoupling takes a smaller step from
 the top plates of an overrange conversion but returns it more slowly, while at
@@ -130,9 +132,9 @@ ss_cold the stage gain moves with the amplifier's input common mode. 86 pF had b
 device stress (sub-DAC note).
 
 With the extracted amplifier core the overload error at ss_cold was 1.230 LSB,
-against 0.561 LSB with the schematic core. Three changes were run at ss_cold
+against 0.561 LSB with the earlier schematic core. Three changes were run at ss_cold
 (`signoff sim signoff/pipeline_adc.toml chain --corner ss_cold` on scratch
-copies) and none met the row: 86 pF at vcmi gave 1.262 LSB (schematic core),
+copies) and none met the row: 86 pF at vcmi gave 1.262 LSB (earlier schematic core),
 the vcmi buffer in the bias with twice its tail current 1.147 LSB (2.23 mW
 at tt), and with four times its tail current 1.763 LSB, where vcmi_recovery
 was met at every corner. The figure compares two conversions of one input
