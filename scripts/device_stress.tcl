@@ -1,7 +1,10 @@
 namespace eval stress {
     namespace export devices read_raw worst
-    variable mos_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+    variable mos_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
     variable mim_models {sky130_fd_pr__cap_mim_m3_1}
+    # poly resistors sit on field oxide and carry no 1.8 V device rating; they are
+    # left out, and every other model must be a mosfet, a mim or a subcircuit
+    variable skipped_models {sky130_fd_pr__res_high_po sky130_fd_pr__res_high_po_*}
 }
 
 # logical lines of a spice file: continuations joined, comments and control blocks dropped
@@ -107,6 +110,12 @@ proc stress::expand {subckts path nodes model foundName} {
     upvar 1 $foundName found
     variable mos_models
     variable mim_models
+    variable skipped_models
+    foreach pattern $skipped_models {
+        if {[string match $pattern $model]} {
+            return
+        }
+    }
     if {$model in $mos_models} {
         if {[llength $nodes] != 4} {
             error "$path has [llength $nodes] nodes, a mosfet needs 4"
@@ -197,6 +206,13 @@ proc stress::read_raw {path} {
 # largest |vds|, |vgs| and |vgd| of every mosfet and |v| of every mim over the record,
 # as {volts device pair time}, worst first; the first column of the raw file is time
 proc stress::worst {devices raw} {
+    return [lindex [worst_by_window $devices $raw {}] 0]
+}
+
+# the same for each window of the record: bounds are increasing times, and window i
+# runs from bound i-1 (the record's start for i = 0) to bound i (its end for the last);
+# one ranked list a window
+proc stress::worst_by_window {devices raw bounds} {
     set names [dict get $raw names]
     set variables [dict get $raw variables]
     set index [dict create 0 $variables]
@@ -232,28 +248,52 @@ proc stress::worst {devices raw} {
         }
     }
 
-    set peaks [lrepeat [expr {[llength $pairs] / 2}] 0.0]
-    set times [lrepeat [expr {[llength $pairs] / 2}] 0.0]
+    set count [expr {[llength $pairs] / 2}]
+    set windows [expr {[llength $bounds] + 1}]
+    set all_peaks [lrepeat $windows [lrepeat $count 0.0]]
+    set all_times [lrepeat $windows [lrepeat $count 0.0]]
+    set seen [lrepeat $windows 0]
+    set window 0
+    set peaks [lindex $all_peaks 0]
+    set times [lindex $all_times 0]
     set data [dict get $raw data]
     set stride [expr {8 * $variables}]
     for {set point 0} {$point < [dict get $raw points]} {incr point} {
         binary scan $data @[expr {$point * $stride}]q$variables row
+        set now [lindex $row 0]
+        while {$window < $windows - 1 && $now >= [lindex $bounds $window]} {
+            lset all_peaks $window $peaks
+            lset all_times $window $times
+            incr window
+            set peaks [lindex $all_peaks $window]
+            set times [lindex $all_times $window]
+        }
+        lset seen $window 1
         lappend row 0.0
         set slot 0
         foreach {first second} $pairs {
             set difference [expr {abs([lindex $row $first] - [lindex $row $second])}]
             if {$difference > [lindex $peaks $slot]} {
                 lset peaks $slot $difference
-                lset times $slot [lindex $row 0]
+                lset times $slot $now
             }
             incr slot
         }
     }
-
-    set result {}
-    foreach check $checks {
-        lassign $check path label slot
-        lappend result [list [lindex $peaks $slot] $path $label [lindex $times $slot]]
+    lset all_peaks $window $peaks
+    lset all_times $window $times
+    if {[lsearch -exact $seen 0] >= 0} {
+        error "window [lsearch -exact $seen 0] of the record holds no point"
     }
-    return [lsort -real -decreasing -index 0 $result]
+
+    set results {}
+    foreach peaks $all_peaks times $all_times {
+        set result {}
+        foreach check $checks {
+            lassign $check path label slot
+            lappend result [list [lindex $peaks $slot] $path $label [lindex $times $slot]]
+        }
+        lappend results [lsort -real -decreasing -index 0 $result]
+    }
+    return $results
 }

@@ -129,3 +129,33 @@ test device_stress_text_is_not_raw {
     set path [scratch_file device_stress_test r7.raw "Title: test\nNo. Variables: 2\nValues:\n0 0 1\n"]
     must_fail { stress::read_raw $path }
 }
+
+test device_stress_windows_split_the_record {
+    set raw [stress::read_raw [stress_test_raw r8.raw {d g s} {
+        {0 1.0 0.0 0.0}
+        {1e-9 1.2 1.9 0.1}
+        {2e-9 0.5 -0.3 0.2}
+        {3e-9 0.2 0.0 0.1}
+    }]]
+    set windows [stress::worst_by_window $stress_test_devices $raw {1.5e-9}]
+    if {[llength $windows] != 2} { error "[llength $windows] windows, expected 2" }
+    lassign [lindex $windows 0 0] volts device pair time
+    near $volts 1.8 1e-9 "first window volts"
+    near $time 1e-9 1e-15 "first window time"
+    lassign [lindex $windows 1 0] volts device pair time
+    near $volts 0.8 1e-9 "second window volts"
+    if {$device ne "c1" && $pair ne "vgd"} { error "second window worst is $device $pair" }
+    near $time 2e-9 1e-15 "second window time"
+}
+
+test device_stress_empty_window_fails {
+    set raw [stress::read_raw [stress_test_raw r9.raw {d g s} {{0 1.0 0.0 0.0} {1e-9 1.2 1.9 0.1}}]]
+    must_fail { stress::worst_by_window $stress_test_devices $raw {0.5e-9 0.7e-9} }
+}
+
+test device_stress_poly_resistors_left_out {
+    set cells [scratch_file device_stress_test cells3.spice [string map {"r1 n1 0 1k" "xr n1 0 0 sky130_fd_pr__res_high_po_1p41 w=1.41 l=7.6"} $stress_test_cells]]
+    set top [scratch_file device_stress_test top.sp $stress_test_top]
+    set devices [stress::devices [list $top $cells] xdut]
+    if {[llength $devices] != 3} { error "flattened to $devices" }
+}
