@@ -141,17 +141,37 @@ xtg gate hold top top sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58
 xb0 bottom onb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbi bottom gate input vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* gate pull-down, cascoded against the boosted gate; opens the switch 0.1 ns
-* after on falls
+* onb delayed by about 0.4 ns at ff_cold: a minimum inverter into a 4 x 4 um
+* mim, then a minimum inverter for xbl and xgp. the delay is short because xbi
+* draws on the amplifier output while xbl holds the bottom: with 7 x 7 um the
+* amplifier settled 7.00 time constants in phi2 at ss_hot, against 7.38 before
+xd1 late onb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xd2 late onb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
+xdc late vssa sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xd3 onb_late late vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xd4 onb_late late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.42 pd=2.42
+
+* holds the capacitor bottom at vssa after on rises, until the gate has taken
+* its charge and xbi conducts; released at once, the bottom fell to -0.37 V
+* and took hold and xh1 with it
+xbl bottom onb_late vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* gate pull-down, cascoded against the boosted gate. xgp holds the cascode
+* source at vdda while on and for the delay after on falls, so the gate first
+* drops with the capacitor bottom; pulled down at once, the source left xgc
+* under the boosted gate, 2.2 V at full scale
 xgc gate vdda mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xg0 mid onb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* the amplifier output reaches 1.7 V in overrange, so the cascode source is held
-* at vdda while on; left floating it sits a threshold lower, and xgc would see
-* 2.1 V at ss_cold
-xgp mid onb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* minimum, so that xgp holds the source against it for the delay
+xg0 mid onb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgp mid onb_late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the gate node is kicked below vssa at turn-on and the cascode source follows
+* it through xgc; a small mim on the source holds both
+xgm mid vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * gate of xtg: vdda while off, the capacitor bottom while on; smallest devices,
-* as they drive only that gate
+* as they drive only that gate. hold carries no mim, unlike the sub-dac's: one
+* slowed xtg, so the gate had not taken its charge when xbl let the bottom go,
+* and the bottom and hold fell to -0.17 V at tt
 xh1 hold on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xh2 hold on bottom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xh3 hold gate bottom vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -4,12 +4,16 @@ Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 p
 Xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18
 .ends
 
-.subckt sar_comparator_nor2 vdda vssa a b y
+* bb is the complement of b, which ties the stack node to vdda while the
+* output-side pmos is off; left floating, an edge of a kicked it 0.2 V past vdda
+.subckt sar_comparator_nor2 vdda vssa a b bb y
 * series p at twice the inverter width for the same pull-up
 Xn1 y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 Xn2 y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 Xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.75 ps=5.78 pd=5.78
 Xp2 y b m vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.75 ps=5.78 pd=5.78
+* stack tie, minimum
+Xpt m bb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends
 
 .subckt sar_comparator vdda vssa inp inn clk outp outn
@@ -39,9 +43,10 @@ Xrdn dn clki vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.5
 * output buffers give both sides the same load whatever the held state
 Xba vdda vssa a set sar_comparator_inv
 Xbb vdda vssa b reset sar_comparator_inv
-* holding latch through the reset phase, set when a falls
-Xlq vdda vssa reset qb q sar_comparator_nor2
-Xlqb vdda vssa set q qb sar_comparator_nor2
+* holding latch through the reset phase, set when a falls; each side's stack tie
+* takes the other output, the complement of its own b input once the latch holds
+Xlq vdda vssa reset qb q q sar_comparator_nor2
+Xlqb vdda vssa set q qb qb sar_comparator_nor2
 * drivers for the logic's input
 Xop vdda vssa qb outp sar_comparator_inv
 Xon vdda vssa q outn sar_comparator_inv

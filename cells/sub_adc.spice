@@ -12,12 +12,16 @@ Xp1 y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 p
 Xp2 y b vdda vdda sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.38 ad=0.38 ps=3.18 pd=3.18
 .ends
 
-.subckt sub_adc_nor2 vdda vssa a b y
+* bb is the complement of b, which ties the stack node to vdda while the
+* output-side pmos is off; left floating, an edge of a kicked it 0.2 V past vdda
+.subckt sub_adc_nor2 vdda vssa a b bb y
 * series p at twice the inverter width for the same pull-up
 Xn1 y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 Xn2 y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 Xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.75 ps=5.78 pd=5.78
 Xp2 y b m vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.75 ps=5.78 pd=5.78
+* stack tie, minimum
+Xpt m bb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends
 
 .subckt sub_adc_comparator vdda vssa inp inn refp refn clk q qb
@@ -38,14 +42,18 @@ Xpr or ol vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd
 * reset of outputs and pair drains, small because reset lasts 45 ns
 Xrol ol clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 Xror or clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+* shorts the outputs in reset: the output still high shares its charge with the
+* one rising, where the latch devices' gates had kicked it 0.2 V past vdda
+Xeq ol clk or vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 Xrxl xl clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 Xrxr xr clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 * output buffers give both sides the same load whatever the held state
 Xbl vdda vssa ol set sub_adc_inv
 Xbr vdda vssa or reset sub_adc_inv
-* holding latch, set when ol falls
-Xlq vdda vssa reset qb q sub_adc_nor2
-Xlqb vdda vssa set q qb sub_adc_nor2
+* holding latch, set when ol falls; each side's stack tie takes the other output,
+* the complement of its own b input once the latch holds
+Xlq vdda vssa reset qb q q sub_adc_nor2
+Xlqb vdda vssa set q qb qb sub_adc_nor2
 .ends
 
 .subckt sub_adc vdda vssa vinp vinn vrefp vrefn strobe test t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5
@@ -101,15 +109,15 @@ Xk5 vdda vssa vinp vinn r13 r3 clk q5 qb5 sub_adc_comparator
 * test mode forces t0..t2 high and t3..t5 low
 Xtestb vdda vssa test testb sub_adc_inv
 Xo0 vdda vssa qb0 testb t0 sub_adc_nand2
-Xob0 vdda vssa q0 test tb0 sub_adc_nor2
+Xob0 vdda vssa q0 test testb tb0 sub_adc_nor2
 Xo1 vdda vssa qb1 testb t1 sub_adc_nand2
-Xob1 vdda vssa q1 test tb1 sub_adc_nor2
+Xob1 vdda vssa q1 test testb tb1 sub_adc_nor2
 Xo2 vdda vssa qb2 testb t2 sub_adc_nand2
-Xob2 vdda vssa q2 test tb2 sub_adc_nor2
-Xo3 vdda vssa qb3 test t3 sub_adc_nor2
+Xob2 vdda vssa q2 test testb tb2 sub_adc_nor2
+Xo3 vdda vssa qb3 test testb t3 sub_adc_nor2
 Xob3 vdda vssa q3 testb tb3 sub_adc_nand2
-Xo4 vdda vssa qb4 test t4 sub_adc_nor2
+Xo4 vdda vssa qb4 test testb t4 sub_adc_nor2
 Xob4 vdda vssa q4 testb tb4 sub_adc_nand2
-Xo5 vdda vssa qb5 test t5 sub_adc_nor2
+Xo5 vdda vssa qb5 test testb t5 sub_adc_nor2
 Xob5 vdda vssa q5 testb tb5 sub_adc_nand2
 .ends

@@ -81,6 +81,8 @@ junction temperature         -40 to 85                              C
 vrefp, vrefn, vcm            1.3, 0.5, 0.9, each behind 5 ohm       V
 Vref = vrefp - vrefn         0.8                                    V
 input full scale             ±0.7 differential (±7/8·Vref)          V
+input within device rating   ±1.8 at ss_hot, ±1.45 at ss_cold;      V
+                             none at tt and ff_cold (below)
 input common mode            vcm                                    V
 input source                 50 ohm a side                          ohm
 master clock                 200, 20 cycles a conversion            MHz
@@ -88,6 +90,15 @@ conversion rate              10                                     MS/s
 ===========================  =====================================  =========
 
 Inputs beyond full scale saturate the output at the end code of their sign.
+The input within device rating is the largest differential input for which
+every device of the stage stays within the kit's 1.95 V, as the stage_stress
+testbench measures it in groups at 0.7, 0.84, 1.1, 1.45 and 1.8 V (each side
+at a rail), on this revision. At ss_cold the residue amplifier passes 1.95 V
+with the input at the rails. At tt and ff_cold no input keeps every device
+within it: the SAR comparator's StrongARM outputs pass vdda in reset (1.956 V
+at tt), and at ff_cold logic edges take the sub-ADC, the SAR array and the
+SAR comparator to 2.00 to 2.07 V and the sub-DAC to 1.985 V. These stand on
+the open list.
 Process corners judged are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, passives
 high), ss_cold (1.71 V, -40 C, passives high) and ff_cold (1.89 V, -40 C,
 passives low).

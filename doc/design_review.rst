@@ -291,3 +291,10 @@ in the block notes.
      - blocks test_mode_a1
      - Every device written as drawn.
      - test_mode, against the schematic stage: 0.55 to 0.99%.
+   * - R23
+     - The sub-ADC latches and the SAR sampling booster passed 1.95 V at
+       full scale.
+     - breaks silicon reliability
+     - NOR stack ties, StrongARM outputs shorted in reset, and the sub-DAC
+       booster's edge protections in the SAR booster.
+     - stage_stress rows; ff_cold still misses.

@@ -157,5 +157,11 @@ the chain gave ramp errors of 0.622, 0.807 and 0.704 LSB at tt, ss_cold and
 ff_cold, overload errors of 0, 1.230 and 0.455 LSB, 2.13 mW and 59.6 dB of
 SNDR (67.4 dB SFDR) at tt (`signoff sim signoff/pipeline_adc.toml chain
 --corner tt,ss_cold,ff_cold`, extracted core), and 0.615 and 0.628 LSB at
-ss_hot in an earlier run of the same circuits. The overload row stands on the
+ss_hot in an earlier run of the same circuits. With the sub-ADC's stack ties and reset short, the SAR comparator's stack
+ties and the SAR sampling booster's edge protections (Mid-rail switches note,
+Stage device stress), the chain gives ramp errors of 0.622, 0.697, 0.705 and
+0.821 LSB at tt, ss_hot, ss_cold and ff_cold, overload errors of 0, 0.293,
+1.215 and 0.580 LSB, 2.14 mW and 59.7 dB of SNDR (65.2 dB SFDR) at tt
+(`signoff sim signoff/pipeline_adc.toml chain --corner
+tt,ss_hot,ss_cold,ff_cold`, extracted core). The overload row stands on the
 pending list.

@@ -180,5 +180,5 @@ device currents printed (`signoff sim --schematic --corner ff_cold --at
 temp=85 --at vdd=1.71,1.89`).
 
 ra_psrr runs its 30 samples at each locked corner, on the extracted core: the
-worst samples give 55.16 dB at tt, 53.88 dB at ss_hot, 41.83 dB at ss_cold and
-52.76 dB at ff_cold.
+worst samples give 53.38 dB at tt, 54.73 dB at ss_hot, 44.26 dB at ss_cold and
+52.72 dB at ff_cold, with the SAR sampling boosters of this revision.

@@ -5,7 +5,9 @@ The SAR comparator is a StrongARM latch with an NMOS input pair, followed by
 a NOR latch that holds its decision while the StrongARM is reset. The clock
 from the logic drives two inverters, which drive the tail switch and the four
 reset devices. The StrongARM outputs drive inverters of equal load, so the
-held state does not load one side more than the other. Two inverters drive
+held state does not load one side more than the other. Each NOR of the latch
+ties its series PMOS stack node to vdda through a minimum PMOS, driven by the
+latch's other output, while its output-side PMOS is off. Two inverters drive
 outp and outn.
 
 Ports
@@ -46,10 +48,10 @@ Figures are from the schematic.
 ========  ===========
 corner    decision ns
 ========  ===========
-tt        0.713
-ss_hot    0.958
-ss_cold   0.802
-ff_cold   0.521
+tt        0.716
+ss_hot    0.962
+ss_cold   0.805
+ff_cold   0.523
 ========  ===========
 
 With the first pair of 8 x 0.5 um the decision took 0.94 ns at ss_hot and
@@ -82,3 +84,16 @@ That pair of 8 x 0.5 um gave a noise estimate of 420 uV at tt and 434 uV at
 ss_hot, over the budget of 370 uV at the SAR input. Doubling its width raises
 gm at the same tail current and lengthens the integration, so the estimate fell
 to 317 uV at ss_hot, and the decision time rose from 0.87 to 0.96 ns there.
+
+The NOR latch first left its series PMOS stack nodes floating. The stage
+stress testbench (Mid-rail switches note, Stage device stress) found them
+kicked past vdda by the edges of set and reset, so the output-side PMOS held
+2.03 V at tt and 2.13 V at ff_cold (`signoff sim signoff/pipeline_adc.toml
+stage_stress --corner tt,ff_cold`, before the testbench used gear
+integration). Each NOR now ties its stack node as the sub-ADC's do. With the
+ties, the StrongARM output still high in reset is kicked past vdda as the
+other rises, and its inverter holds 1.956 V at tt and 2.07 V at ff_cold at
+any input (gear integration). A 1 um PMOS shorting the outputs in reset, as
+in the sub-ADC, raised this to 1.986 V at tt, because the clock's rising edge
+kicks both outputs through it, and was left out; the case stands on the open
+list.

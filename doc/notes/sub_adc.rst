@@ -54,7 +54,10 @@ integrate for about 0.5 ns at a lower overdrive and kick the inputs less. A
 decision reaches the holding latch about 1 ns after strobe falls, and within
 2.5 ns for an input 0.25 mV from a threshold at ss_cold. The StrongARM outputs drive
 inverters of equal load into a NOR latch, which holds the decision through
-the next reset until the next evaluation.
+the next reset until the next evaluation. A PMOS between the two StrongARM
+outputs shorts them in reset. Every NOR, in the latch and in the output gates,
+ties its series PMOS stack node to vdda through a minimum PMOS while its
+output-side PMOS is off; the tie's gate is the latch's other output, or testb.
 
 Results
 -------
@@ -74,10 +77,10 @@ the schematic, by `signoff sim signoff/pipeline_adc.toml comparator_offset
 ========  ===============  =============  =============
 corner    strobe delay ns  t5 offset mV   t3 offset mV
 ========  ===============  =============  =============
-tt        0.436            -1.25          -5.25
-ss_hot    0.538            -4.75          -5.75
-ss_cold   0.532            2.25           -4.25
-ff_cold   0.349            6.75           -4.25
+tt        0.438            -1.25          -5.25
+ss_hot    0.541            -4.75          -5.75
+ss_cold   0.535            1.75           -4.25
+ff_cold   0.350            6.25           -4.25
 ========  ===============  =============  =============
 
 The offsets in this table are without mismatch.
@@ -85,11 +88,15 @@ The offsets in this table are without mismatch.
 ==================================  ========  ==================
 30 fixed-seed samples               sigma mV  mean +- 3 sigma mV
 ==================================  ========  ==================
-t5 at tt (rows)                     4.79      -16.7 to 12.0
-t3 at tt (rows)                     2.98      -13.8 to 4.1
-t5 at ss_cold (no row)              4.68      -13.1 to 14.9
-t3 at ss_cold (no row)              3.17      -13.3 to 5.7
+t5 at tt (rows)                     4.55      -13.3 to 14.0
+t3 at tt (rows)                     3.48      -15.8 to 5.1
+t5 at ss_cold (no row)              4.52      -10.1 to 17.0
+t3 at ss_cold (no row)              3.67      -15.3 to 6.6
 ==================================  ========  ==================
+
+The mismatch rows also hold at ss_hot and ff_cold (sigma 4.52 and 4.47 mV for
+t5, 3.48 and 3.53 mV for t3, mean +- 3 sigma within -16.7 to 21.3 mV), from
+`--corner tt,ss_hot,ss_cold,ff_cold --samples 30`.
 
 t5 has the larger sigma at both corners, so it keeps the specification's row
 comparator_offset_sigma. An inner comparator was expected to be worse, because
@@ -119,10 +126,10 @@ It runs in about 13 s of CPU a corner.
 ========  ======================  ======================  ============
 corner    t5 at 0.85 / 0.95 V mV  t0 at 0.85 / 0.95 V mV  cm_shift_mv
 ========  ======================  ======================  ============
-tt        +101.5 / -102.0         -101.5 / +102.0          102.0
+tt        +101.0 / -102.5         -101.0 / +102.5          102.5
 ss_hot    +101.5 / -102.5         -101.5 / +102.5          102.5
-ss_cold   +100.5 / -101.5         -100.5 / +101.5          101.5
-ff_cold   +100.5 / -102.0         -100.5 / +102.0          102.0
+ss_cold   +100.5 / -101.0         -100.5 / +101.0          101.0
+ff_cold   +101.0 / -102.0         -101.0 / +102.0          102.0
 ========  ======================  ======================  ============
 
 Figures are from the schematic, by `signoff sim signoff/pipeline_adc.toml
@@ -234,3 +241,15 @@ comparators' clock. A copy of the common-mode testbench that searches t4 and t1 
 and 102 mV at ss_cold over +-50 mV of common mode too. No row holds them.
 The cell was returned to the threshold pairs, and the row
 stands on the pending list after these three attempts.
+
+The stage stress testbench (Mid-rail switches note, Stage device stress) found
+two overstresses in the sub-ADC, in runs made before it used gear
+integration. The holding latch left the stack node of each NOR floating, and
+the edge of set or reset kicked it 0.2 V past vdda, so the output-side PMOS
+held 2.02 V at tt and 2.13 V at ff_cold. In reset, the StrongARM output that
+was still high was kicked past vdda through the latch devices' gates as the
+other output rose, and its inverter and reset device held 1.96 V at tt and
+2.09 V at ff_cold. Each NOR now ties its stack node as the sub-DAC's gates do,
+and a PMOS shorts the two outputs in reset. The offset, strobe delay and
+kickback rows hold with both at every corner (figures above, and kickback
+0.007 to 0.039 LSB).

@@ -32,8 +32,8 @@ power-up does not boost until its clock has been low once. Each
 booster-driven path that must work at power-up has a PMOS or a plain
 transmission gate in parallel, which carries it until then.
 
-The sub-DAC booster adds three things for its edges, because its switches are
-large and its inputs reach the rails:
+Both boosters add three things for their edges, because the switches' sources
+reach the rails or, in the SAR array, sit at an amplifier output of up to 1.7 V:
 
 - A copy of onb delayed by about 0.4 ns at ff_cold (onb_late, a minimum
   inverter into a 4 x 4 um MIM and a second inverter) keeps the capacitor
@@ -41,12 +41,12 @@ large and its inputs reach the rails:
   its charge and the bottom-to-source NMOS conducts.
 - The cascode source (mid) is held at vdda by xgp while the clock is high and
   for that delay after it falls, and the pull-down xg0 is a quarter of the
-  main devices. At turn-off the capacitor bottom falls first, so the gate
-  drops with it through the capacitor to about vdda plus a threshold before
-  the cascode pulls it. The cascode therefore never holds the boosted gate
-  over a pulled-down source.
-- Small MIMs hold hold (3 x 3 um) and mid (6 x 6 um) against the kicks of the
-  clock and of the boosted gate.
+  main devices in the sub-DAC and minimum in the SAR array. At turn-off the
+  capacitor bottom falls first, so the gate drops with it through the
+  capacitor to about vdda plus a threshold before the cascode pulls it. The
+  cascode therefore never holds the boosted gate over a pulled-down source.
+- Small MIMs hold mid (6 x 6 um) and, in the sub-DAC, hold (3 x 3 um) against
+  the kicks of the clock and of the boosted gate.
 
 ==========  =================================  ===============================
 device      size (wd = main device width)      function
@@ -63,6 +63,11 @@ xh1 .. xh3  0.42, 0.42 and wd/4                hold: vdda while off, the
                                                capacitor bottom while on
 xd1 .. xd4  minimum, then wd/2 and wd          onb_late
 ==========  =================================  ===============================
+
+In the SAR array (sar_boot) the main devices are 1 um, xtg and xbl 2 um, and
+xg0, xh1 to xh3 and xd1 to xd4 minimum. While xbl holds the bottom, xbi draws
+on the amplifier output, so the delay is kept short, and hold carries no MIM,
+so that xtg charges the gate within it.
 
 Sub-DAC
 -------
@@ -135,7 +140,7 @@ toggles. The n-side unit of the half step is wired to vcm.
 The top-plate short is a transmission gate with a 16 um PMOS, which gives
 about 1 ns on the 0.6 pF between the top plates at ss_cold.
 
-The array has 131 MOSFETs against 150 before. The sub-DAC has 340 MOSFETs and 63 MIMs (32 units and 31 in the boosters and gates), against 277 MOSFETs and 37 MIMs in the first cut with 75 fF units.
+The array has 146 MOSFETs and 265 MIMs (256 units and 9 in the boosters). The sub-DAC has 340 MOSFETs and 63 MIMs (32 units and 31 in the boosters and gates), against 277 MOSFETs and 37 MIMs in the first cut with 75 fF units.
 
 Testbenches that hold the clocks
 --------------------------------
@@ -189,6 +194,66 @@ With the 75 fF array the residue error was 0.142, 0.159, 0.140 and 0.187 LSB
 and the kickback 0.010, 0.013, 0.012 and 0.017 LSB. Before the boosted
 switches the residue error was 0.28, 23.8, 0.45 and 0.23 LSB, and ra_memory
 gave 8.5% at ss_cold and 0.068% at ss_hot.
+
+Stage device stress
+-------------------
+
+The stage_stress testbench holds the sub-ADC and the SAR array to the 1.95 V
+rating in the stage as the top level connects it: pipeline_adc with the
+references behind 5 ohm and the input behind 50 ohm a side, the sequencer in
+d_cosim as in the chain, its outputs through sky130_fd_sc_hd__buf_2 cells, and
+each sub-ADC decision and the SAR decision also loaded by a buf_2 input and
+20 fF. After ten conversions at zero it converts groups of four (+a, -a, +a,
+0) at differential levels a of 0.7 V (full scale), 0.84 V (1.05 Vref),
+1.1 V, 1.45 V and 1.8 V (each side at a rail). It keeps every accepted time
+point and lists, for each group, the worst MOSFETs of each block by their
+largest drain-source, gate-source or gate-drain voltage, with MIM capacitors
+by their voltage; poly resistors are left out. sub_adc_max_v and sar_max_v,
+the figures of the rows sub_adc_stress and sar_stress, are the largest over
+the first two groups. largest_input_v is the highest level up to which no
+device of the stage passes 1.95 V, amplifier, bias and SAR comparator
+included, or 0 when the full-scale group already does. The testbench
+integrates with gear, because with the trapezoidal rule Icarus saw time go
+back at ss_cold, which voids the run. A corner took 18 to 21 minutes in the
+runs below, with eight other runs on the machine.
+
+Figures from `signoff sim signoff/pipeline_adc.toml stage_stress --corner
+CORNER` on this revision, with the extracted amplifier core and the other
+blocks as schematics:
+
+========  =============  =========  ===============  ==============================
+corner    sub_adc_max_v  sar_max_v  largest_input_v  worst device of the stage at
+                                                     full scale
+========  =============  =========  ===============  ==============================
+tt        1.909          1.920      0                SAR comparator output
+                                                     inverter, 1.956 V
+ss_hot    1.821          1.846      1.8              half-step up inverter
+                                                     (xg0.xiu), 1.846 V
+ss_cold   1.851          1.896      1.45             xg0.xiu, 1.896 V; the
+                                                     amplifier at the rails,
+                                                     2.061 V
+ff_cold   1.998          2.009      0                SAR comparator output
+                                                     inverter, 2.067 V
+========  =============  =========  ===============  ==============================
+
+Both rows hold at tt, ss_hot and ss_cold and miss at ff_cold. There the logic
+nodes of both blocks overshoot the 1.89 V rails by up to 0.12 V on the edges
+of the buf_2 cells and of their own gates: the half-step NOR and inverter of
+the SAR array reach 2.01 V and the sub-ADC's output gates and stack ties
+2.00 V. The sub-DAC keeps within 1.95 V at ff_cold by MIMs on such nodes
+(Design failures). The SAR comparator's StrongARM outputs are kicked past
+vdda in reset, so at tt and ff_cold no level of the record keeps every device
+within 1.95 V (SAR comparator note); at ss_cold the amplifier passes it with
+the input at the rails. At ff_cold the sub-DAC's steering-NOR stack ties
+reach 1.985 V in the stage, against the 1.9499 V of dac_stress on its own
+stimulus. These stand on the open list.
+
+On the circuit before the mend (Design failures) the testbench gave 2.019 V
+for the sub-ADC and 2.259 V for the SAR array at tt, and 2.134 V and 2.243 V
+at ff_cold. At ss_hot its trapezoidal first version gave 1.900 V and 2.222 V.
+The runs at ss_cold, and with gear at ss_hot, were voided by a time reversal
+in Icarus on that circuit; the present circuit runs clean at the four
+corners, but a change to the stage can meet the reversal again.
 
 Design failures
 ---------------
@@ -279,3 +344,18 @@ at ss_hot and 1.7913 V at ss_cold. What remains near 1.95 V at ff_cold is
 the overshoot of logic nodes on fast edges, 50 to 60 mV past the rails (the
 first stage of the top-plate driver, selb, the booster clocks and mid), so the
 margin there is 1.3 mV.
+
+The SAR sampling booster first had none of the sub-DAC booster's edge
+protections. The stage stress testbench (Stage device stress, first runs,
+with the trapezoidal rule) found its capacitor bottom at -0.37 V at turn-on,
+which took hold with it, so xh1 held 2.14 V at tt and 2.25 V at ff_cold; at
+turn-off xg0 pulled the cascode source down while the gate sat at the
+amplifier output plus about 1.5 V, so xgc held 2.19 V at full scale at tt,
+2.30 V at 1.05 Vref at ff_cold and 2.53 V there with an input at the rails. The
+booster now has the sub-DAC's onb_late, xbl and xgp and the MIM on mid. Two
+versions were left out. With the 3 x 3 um MIM on hold as well, xtg charged the
+gate too slowly for the delay, and the bottom and hold still fell to -0.17 V
+at tt. A 7 x 7 um delay MIM cured that, but xbi then drew on the amplifier
+output for about 0.8 ns at the start of phi2, and ra_settling fell to 7.00
+time constants at ss_hot (`signoff sim signoff/pipeline_adc.toml ra_gain
+--corner tt,ss_hot,ss_cold,ff_cold`), against 7.38 before and 7.07 now.
