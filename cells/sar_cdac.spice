@@ -153,7 +153,8 @@ xd4 onb_late late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.2
 
 * holds the capacitor bottom at vssa after on rises, until the gate has taken
 * its charge and xbi conducts; released at once, the bottom fell to -0.37 V
-* and took hold and xh1 with it
+* and took hold and xh1 with it. twice the main devices, so it holds the bottom
+* against xbi
 xbl bottom onb_late vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * gate pull-down, cascoded against the boosted gate. xgp holds the cascode
@@ -163,6 +164,7 @@ xbl bottom onb_late vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58
 xgc gate vdda mid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum, so that xgp holds the source against it for the delay
 xg0 mid onb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* as wide as the main devices, to hold mid against the minimum xg0 for the delay
 xgp mid onb_late vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * the gate node is kicked below vssa at turn-on and the cascode source follows
 * it through xgc; a small mim on the source holds both

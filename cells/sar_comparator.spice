@@ -12,7 +12,8 @@ Xn1 y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 
 Xn2 y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 Xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.75 ps=5.78 pd=5.78
 Xp2 y b m vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.75 ps=5.78 pd=5.78
-* stack tie, minimum
+* stack tie, minimum: it only holds the node between edges, and a wider one
+* loads the latch outputs that drive it
 Xpt m bb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends
 

@@ -20,7 +20,8 @@ Xn1 y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 
 Xn2 y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 Xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.75 ps=5.78 pd=5.78
 Xp2 y b m vdda sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.75 ad=0.75 ps=5.78 pd=5.78
-* stack tie, minimum
+* stack tie, minimum: it only holds the node between edges, and a wider one
+* loads the latch outputs that drive it
 Xpt m bb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends
 
@@ -43,7 +44,8 @@ Xpr or ol vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd
 Xrol ol clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 Xror or clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 * shorts the outputs in reset: the output still high shares its charge with the
-* one rising, where the latch devices' gates had kicked it 0.2 V past vdda
+* one rising, where the latch devices' gates had kicked it 0.2 V past vdda;
+* the size of the reset devices, since its clock overlap kicks both outputs
 Xeq ol clk or vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 Xrxl xl clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 Xrxr xr clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58

@@ -244,7 +244,8 @@ stands on the pending list after these three attempts.
 
 The stage stress testbench (Mid-rail switches note, Stage device stress) found
 two overstresses in the sub-ADC, in runs made before it used gear
-integration. The holding latch left the stack node of each NOR floating, and
+integration (`signoff sim signoff/pipeline_adc.toml stage_stress --corner
+tt,ss_hot,ff_cold`, extracted amplifier core, other blocks schematic). The holding latch left the stack node of each NOR floating, and
 the edge of set or reset kicked it 0.2 V past vdda, so the output-side PMOS
 held 2.02 V at tt and 2.13 V at ff_cold. In reset, the StrongARM output that
 was still high was kicked past vdda through the latch devices' gates as the
@@ -252,4 +253,5 @@ other output rose, and its inverter and reset device held 1.96 V at tt and
 2.09 V at ff_cold. Each NOR now ties its stack node as the sub-DAC's gates do,
 and a PMOS shorts the two outputs in reset. The offset, strobe delay and
 kickback rows hold with both at every corner (figures above, and kickback
-0.007 to 0.039 LSB).
+0.007 to 0.039 LSB from `signoff sim signoff/pipeline_adc.toml kickback
+--corner tt,ss_hot,ss_cold,ff_cold`, extracted amplifier core).

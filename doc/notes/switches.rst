@@ -246,7 +246,9 @@ vdda in reset, so at tt and ff_cold no level of the record keeps every device
 within 1.95 V (SAR comparator note); at ss_cold the amplifier passes it with
 the input at the rails. At ff_cold the sub-DAC's steering-NOR stack ties
 reach 1.985 V in the stage, against the 1.9499 V of dac_stress on its own
-stimulus. These stand on the open list.
+stimulus. These stand on the open list. The testbench runs the nominal
+circuit only: at about 20 minutes a corner, 30 mismatch samples were not run,
+and that too stands on the open list.
 
 On the circuit before the mend (Design failures) the testbench gave 2.019 V
 for the sub-ADC and 2.259 V for the SAR array at tt, and 2.134 V and 2.243 V
