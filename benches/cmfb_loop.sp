@@ -1,4 +1,4 @@
-residue amplifier common-mode feedback loop gain, loop broken at the sense node
+residue amplifier common-mode feedback loop gain, loop broken at the gate of the cmfb pair
 
 vdd vdda 0 {vdd}
 
@@ -25,10 +25,14 @@ vsample sample_s 0 {vdd}
 rsample sample_s sample 50
 xsar vdda 0 outp outn vrefp vrefn vcm sample 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 topp topn sar_cdac
 
-* The sense node drives only the gate of the cmfb amplifier, so forcing it
-* through 1 F opens the loop for ac and leaves the operating point alone.
-* The return is the output common mode; the 100 kOhm sense resistors then
-* load it by about 3%.
+* The loop is broken at the gate of the cmfb pair, the one device on the sense
+* node cms. The cell keeps cms and that gate as one net, so the loop gain is the
+* product of two ac runs at one operating point:
+*  forward: cms forced through 1 F, return at the output common mode; the
+*    100 kOhm sense resistors then load the outputs by about 3%;
+*  sense: the loop closed (1 F taken out) and a common-mode current into the
+*    outputs; v(cms) over the output common mode is the four 100 kOhm segments
+*    a side with every capacitance on cms, the pair's gate among them.
 * replicas of the amplifier's load and current-sense resistors give their value at the
 * corner; the testbench reads currents as drops across the amplifier's own resistors
 vrj rj 0 0.02
@@ -41,6 +45,9 @@ xrl2 rlm 0 0 sky130_fd_pr__res_high_po w=2.85 l=11.3
 
 cbreak xdut.cms inject 1
 vinject inject 0 dc 0 ac 1
+* common-mode current for the sense run, off in the forward run
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -77,8 +84,18 @@ echo "output_cm_v = $&output_cm"
 echo "output_cm_error_mv = $&output_cm_error_mv"
 
 save v(outp) v(outn) v(xdut.cms)
+* forward run: from the pair's gate to the output common mode
 ac dec 20 1k 1g
-let loop = -(v(outp) + v(outn)) / 2 / v(xdut.cms)
+let forward = -(v(outp) + v(outn)) / 2 / v(xdut.cms)
+set forward_plot = $curplot
+* sense run: from the output common mode to the pair's gate, loop closed
+alter cbreak c = 1e-30
+alter vinject acmag = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 20 1k 1g
+let sense = v(xdut.cms) / ((v(outp) + v(outn)) / 2)
+let loop = {$forward_plot}.forward * sense
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 wrdata cmfb_loop.txt loop_db loop_deg

@@ -220,7 +220,7 @@ in the block notes.
        copy of their current, the NMOS sinks, above a floor from nbias.
      - cmfb_loop prints the weaker side (rows cmfb_headroom,
        cmfb_headroom_mismatch and cmfb_headroom_crossing); phase margin
-       69 to 79 degrees.
+       59.4 to 75.0 degrees (R24).
    * - R13
      - dac_boot had no hold on its cascode node and the steering-gate stack
        nodes floated to 2.15 V at ff_cold.
@@ -298,3 +298,9 @@ in the block notes.
      - NOR stack ties, StrongARM outputs shorted in reset, and the sub-DAC
        booster's edge protections in the SAR booster.
      - stage_stress rows; ff_cold still misses.
+   * - R24
+     - cmfb_loop forced the sense node, leaving the sense pole out of the
+       loop and overstating the margin by 6 to 8 degrees.
+     - hides a missed row
+     - Loop broken at the CMFB pair's gate.
+     - cmfb_loop: 59.4 degrees at ff_cold, open.

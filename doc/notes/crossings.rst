@@ -104,7 +104,13 @@ bias_startup ra_gain cmfb_loop dac_stress --corner ... --samples 0`), with the
 extracted core. Slow and hot with the passives low the gain is 2.962, the
 settling 5.83 time constants and the CMFB's DC gain 7.6 dB, with the output
 common mode 55 mV above vcmo. Every other crossing settles in 7.10 time
-constants or more, and the weaker CMFB side is 11.7 uA or more. bias_startup
+constants or more, and the weaker CMFB side is 11.7 uA or more. The phase
+margins of the table above were taken with the loop broken at the sense node,
+which leaves the sense resistors' pole out (residue amplifier note). With the
+loop broken at the CMFB pair's gate, cmfb_loop on this revision's extracted
+core (`signoff sim doc/crossings/crossings.toml cmfb_loop --corner ...
+--samples 0`) gives 65.2, 85.5, 69.4, 109.6 and 76.7 degrees at the five
+crossings in the table's order. bias_startup
 still does not run at these five corners, because its post-processing holds
 design currents for the locked corners and the supply and temperature
 crossings only.
@@ -140,15 +146,16 @@ ff, 85 C, 1.71 V   `BENCH --corner ff_cold --at temp=85 --at vdd=1.71`
 ff, 85 C, 1.89 V   `BENCH --corner ff_cold --at temp=85`
 =================  =====================================================
 
-ra_gain and cmfb_loop:
+ra_gain and cmfb_loop, whose margin is from this revision's cmfb_loop, with
+the loop broken at the CMFB pair's gate:
 
 =================  =====  ========  ========  =====  ======  ========
 case               gain   settling  injector  sink   margin  CM error
                           (tc)      (uA)      (uA)   (deg)   (mV)
 =================  =====  ========  ========  =====  ======  ========
-ss, -40 C, 1.89 V  4.134  7.10      31.3      40.8   71.1    1.2
-ff, 85 C, 1.71 V   3.116  8.05      235.0     28.0   89.3    27.4
-ff, 85 C, 1.89 V   3.299  8.93      337.7     35.6   77.2    6.3
+ss, -40 C, 1.89 V  4.134  7.10      31.3      40.8   65.2    1.2
+ff, 85 C, 1.71 V   3.116  8.05      235.0     28.0   85.5    27.4
+ff, 85 C, 1.89 V   3.299  8.93      337.7     35.6   69.4    6.3
 =================  =====  ========  ========  =====  ======  ========
 
 ra_dc over 30 mismatch samples, and bias_startup:
