@@ -118,14 +118,6 @@ row runs mismatch samples, every sample. Typ is the tt figure, or the mean of
 its samples. A row with a single corner is held at tt only. Rows marked not met
 stand on the project's open list with their reasons.
 
-The run named in the tables had a vcmi buffer of ten tail units, where this
-revision has three. The rows that depend on it (vcmi_recovery, dac_stress,
-overload_recovery, analog_power and the chain rows) are given for this
-revision in the README and in the bias and chain notes. That run's
-test_mode_a1 held a1 against the extracted stage. Against the schematic stage
-this revision gives 0.889, 0.551, 0.787 and 0.985% at tt, ss_hot, ss_cold and
-ff_cold (model note).
-
 .. include:: datasheet_tables.rst
 
 Noise figures are estimates from ngspice's ``.noise`` at the operating point
