@@ -132,7 +132,7 @@ signoff: logic model logic-bench layout
 check: test signoff
 
 # short benches at the crossings of the specification's ranges, outside CI
-CROSSING_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_passives_low,ff_cold_passives_high
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,ss_hot_passives_low,ff_cold_passives_high,ss_cold_passives_low
 CROSSING_BENCHES := comparator_offset sub_adc_common_mode sar_decision sar_range kickback ra_memory \
 	ra_gain ra_dc cmfb_loop bias_startup sub_dac_mismatch dac_stress
 

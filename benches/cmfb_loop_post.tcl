@@ -13,7 +13,6 @@ foreach row $rows {
     lappend phases $phase
 }
 
-lassign [phase_margin::margin $freqs $mags $phases] crossover margin
-puts [format "cmfb_crossover_mhz = %.4g" [expr {$crossover / 1e6}]]
-puts [format "cmfb_dc_gain_db = %.4g" [lindex $mags 0]]
-puts [format "phase_margin_deg = %.4g" $margin]
+foreach line [phase_margin::report $freqs $mags $phases] {
+    puts $line
+}

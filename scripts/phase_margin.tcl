@@ -88,3 +88,18 @@ proc phase_margin::margin {freqs mags phases} {
     }
     return $worst
 }
+
+# the lines a loop-gain testbench prints: DC gain always, crossover and margin only
+# where the loop passes unity; below unity there is no margin to give
+proc phase_margin::report {freqs mags phases} {
+    check $freqs $mags $phases
+    set lines [list [format "cmfb_dc_gain_db = %.4g" [lindex $mags 0]]]
+    if {[lindex $mags 0] <= 0.0} {
+        lappend lines "loop gain stays below unity: no crossover and no phase margin"
+        return $lines
+    }
+    lassign [margin $freqs $mags $phases] crossover worst
+    lappend lines [format "cmfb_crossover_mhz = %.4g" [expr {$crossover / 1e6}]]
+    lappend lines [format "phase_margin_deg = %.4g" $worst]
+    return $lines
+}

@@ -14,17 +14,19 @@ ff_hot_low             ff       1.71    85        low
 ff_hot_high            ff       1.89    85        low
 ss_hot_passives_low    ss       1.71    85        low
 ff_cold_passives_high  ff       1.89    -40       high
+ss_cold_passives_low   ss       1.71    -40       low
 =====================  =======  ======  ========  ===================
 
-The last two are the locked ss_hot and ff_cold corners with the passives
-turned against the transistors. The corners are defined in
+The last three are the locked ss_hot, ff_cold and ss_cold corners with the
+passives turned against the transistors. The corners are defined in
 doc/crossings/crossings.toml, which includes the project's configuration and
 so holds every bench and row of it. CI runs only the configurations in
 signoff/, so these corners are never part of a sign-off. `make crossings` runs
-the short testbenches below at the five crossings in one command::
+the short testbenches below at the six crossings in one command::
 
     signoff sim doc/crossings/crossings.toml BENCH ... --corner ss_cold_high,ff_hot_low,
-        ff_hot_high,ss_hot_passives_low,ff_cold_passives_high --samples 0 -j 2
+        ff_hot_high,ss_hot_passives_low,ff_cold_passives_high,ss_cold_passives_low
+        --samples 0 -j 2
 
 and exits non-zero while any row there is missed. It runs the short
 testbenches of every block (comparator_offset, sub_adc_common_mode,
@@ -114,6 +116,16 @@ crossings in the table's order. bias_startup
 still does not run at these five corners, because its post-processing holds
 design currents for the locked corners and the supply and temperature
 crossings only.
+
+Slow and cold with the passives low (ss_cold_passives_low, `signoff sim
+doc/crossings/crossings.toml BENCH --corner ss_cold_passives_low --samples 0`,
+extracted core) the CMFB loop has a DC gain of -3.81 dB and no crossover, so
+cmfb_phase_margin has no value there. The output common mode sits 98.7 mV
+above vcmo, the amplifier gains 3.736 and it settles 5.51 time constants. The
+row cmfb_dc_gain_crossing of the crossings configuration holds the loop's DC
+gain above 0 dB at this corner. Every other block holds its rows there except
+sub_adc_common_mode (101.5 mV), which misses at every corner, and
+bias_startup, which does not run at the crossings.
 
 Sub-DAC
 -------

@@ -94,3 +94,29 @@ test phase_margin_garbled_input_fails {
     must_fail { phase_margin::margin {1 3 2} {10 0 -10} {0 -90 -120} }
     must_fail { phase_margin::margin {} {} {} }
 }
+
+test phase_margin_report_with_crossover {
+    # the first point, 10 Hz, is already 0.043 dB down on the 100 Hz pole
+    lassign [two_pole_loop 1e4 100.0 1e6] freqs mags phases
+    lassign [phase_margin::report $freqs $mags $phases] gain crossover margin
+    if {![regexp {^cmfb_dc_gain_db = (\S+)$} $gain -> gain_db]} { error "gain line '$gain'" }
+    if {![regexp {^cmfb_crossover_mhz = (\S+)$} $crossover -> crossover_mhz]} { error "crossover line '$crossover'" }
+    if {![regexp {^phase_margin_deg = (\S+)$} $margin -> margin_deg]} { error "margin line '$margin'" }
+    near $gain_db 79.96 0.005 gain
+    near $crossover_mhz 0.786 0.002 crossover
+    near $margin_deg 51.83 0.05 margin
+}
+
+test phase_margin_report_below_unity_gives_no_margin {
+    # a loop of -3.795 dB at DC, -3.839 dB at 10 Hz, never crosses over
+    lassign [two_pole_loop 0.646 100.0 1e6] freqs mags phases
+    set lines [phase_margin::report $freqs $mags $phases]
+    if {[llength $lines] != 2} { error "printed $lines" }
+    if {[lindex $lines 0] ne "cmfb_dc_gain_db = -3.839"} { error "gain line '[lindex $lines 0]'" }
+    if {[string match *phase_margin_deg* [join $lines]]} { error "a margin was printed: $lines" }
+}
+
+test phase_margin_report_garbled_fails {
+    must_fail { phase_margin::report {1 2} {10 nan} {0 -10} }
+    must_fail { phase_margin::report {1 2 3} {10 5} {0 -10 -20} }
+}

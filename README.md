@@ -91,7 +91,7 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | `make sweep` | model records over input frequency and amplitude at tt, outside CI, written to doc/records/sweep.rst |
 | `make layout-png` | renders that layout to doc/residue_amp_layout.png with KLayout's Python module |
 | `make flow` | runs the stock OpenROAD flow on adc_digital into build/flow and prints its slack, routing and size figures, in about 15 minutes on 2 cores (CI runs it through signoff) |
-| `make crossings` | runs the short testbenches of every block at the five crossings of the supply, temperature and passive ranges, outside CI (configuration doc/crossings/crossings.toml, results in the crossings note) |
+| `make crossings` | runs the short testbenches of every block at the six crossings of the supply, temperature and passive ranges, outside CI (configuration doc/crossings/crossings.toml, results in the crossings note) |
 
 CI runs `.ci/run`, which installs the Debian packages it needs and calls `make check`.
 
