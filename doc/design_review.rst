@@ -220,7 +220,7 @@ in the block notes.
        copy of their current, the NMOS sinks, above a floor from nbias.
      - cmfb_loop prints the weaker side (rows cmfb_headroom,
        cmfb_headroom_mismatch and cmfb_headroom_crossing); phase margin
-       59.4 to 75.0 degrees (R24).
+       66.2 to 73.4 degrees (R24, R25).
    * - R13
      - dac_boot had no hold on its cascode node and the steering-gate stack
        nodes floated to 2.15 V at ff_cold.
@@ -303,4 +303,10 @@ in the block notes.
        loop and overstating the margin by 6 to 8 degrees.
      - hides a missed row
      - Loop broken at the CMFB pair's gate.
-     - cmfb_loop: 59.4 degrees at ff_cold, open.
+     - cmfb_loop: 66.2 degrees or more.
+   * - R25
+     - Slow, cold, 1.71 V, passives low: the CMFB mirror's diode put the
+       pair in triode.
+     - breaks the loop at a crossing
+     - Mirror at 1 um length, ratio 0.85; 30 kOhm degeneration.
+     - make crossings, row cmfb_dc_gain_crossing: 18.6 dB.

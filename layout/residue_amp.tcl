@@ -124,12 +124,12 @@ set cursor 0.0
 # cmfb amplifier with its tail and mirror, next to the sense resistors so that cms and
 # cmd stay short
 mos ct sky130_fd_pr__nfet_01v8 4 2 1 ctail ntail vssa ""
-mos cpd sky130_fd_pr__pfet_01v8 1 2 1 cmd cmd vdda vdda
-mos cpm sky130_fd_pr__pfet_01v8 1 2 1 vc cmd vdda vdda
+mos cpd sky130_fd_pr__pfet_01v8 1 1 1 cmd cmd vdda vdda
+mos cpm sky130_fd_pr__pfet_01v8 0.85 1 1 vc cmd vdda vdda
 mos ca sky130_fd_pr__nfet_01v8 2 2 1 cmd cms cma ""
 mos cb sky130_fd_pr__nfet_01v8 2 2 1 vc vcmo cmb ""
-res rca sky130_fd_pr__res_high_po_0p35 0.35 19.88 ctail cma
-res rcb sky130_fd_pr__res_high_po_0p35 0.35 19.88 ctail cmb
+res rca sky130_fd_pr__res_high_po_0p35 0.35 29.82 ctail cma
+res rcb sky130_fd_pr__res_high_po_0p35 0.35 29.82 ctail cmb
 
 # sense resistors, interdigitated a b b a a b b a in four segments each
 res rsp1 sky130_fd_pr__res_high_po_0p35 0.35 24.13 outp senp1

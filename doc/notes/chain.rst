@@ -67,8 +67,8 @@ beta1                  (none)     4.057   3.805   4.339    4.366
 held_input_offset_lsb  (none)     0.72    1.35    2.91     1.22
 =====================  =========  ======  ======  =======  =======
 
-The overload error at ss_cold misses its row and stands on the pending list
-(see Design failures). The schematic core gave 0.561 LSB there with the same
+The overload error at ss_cold missed its row in that run and met it once the
+CMFB mirror was mended (see Design failures). The schematic core gave 0.561 LSB there with the same
 testbench, in a run made while the amplifier's schematic still wrote its
 fingered devices as single wide devices and gained about 3% more than the
 layout (residue amplifier note).
@@ -163,5 +163,10 @@ Stage device stress), the chain gives ramp errors of 0.622, 0.697, 0.705 and
 0.821 LSB at tt, ss_hot, ss_cold and ff_cold, overload errors of 0, 0.293,
 1.215 and 0.580 LSB, 2.14 mW and 59.7 dB of SNDR (65.2 dB SFDR) at tt
 (`signoff sim signoff/pipeline_adc.toml chain --corner
-tt,ss_hot,ss_cold,ff_cold`, extracted core). The overload row stands on the
-pending list.
+tt,ss_hot,ss_cold,ff_cold`, extracted core). The overload row stood on the
+pending list. With the CMFB mirror at 1 x 1 um and 0.85 x 1 um and 30 kOhm of
+degeneration (residue amplifier note), whose loop crosses over at 4.7 MHz at
+ss_cold where it crossed at 3.5 MHz, the chain gives ramp errors of 0.763,
+0.691, 0.753 and 0.602 LSB, overload errors of 0, 0.229, 0.772 and 0.108 LSB,
+2.14 mW and 59.6 dB of SNDR (64.7 dB SFDR) at tt (the same command). Every
+chain row holds.

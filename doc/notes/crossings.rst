@@ -100,32 +100,37 @@ cases are listed as pending with their figures. bias_startup did not run at
 the crossings, because its post-processing holds the design current of the
 locked corners only, and fails elsewhere.
 
-The amplifier's testbenches and dac_stress were run again at the five
-crossings after the core was drawn (`signoff sim doc/crossings/crossings.toml
-bias_startup ra_gain cmfb_loop dac_stress --corner ... --samples 0`), with the
-extracted core. Slow and hot with the passives low the gain is 2.962, the
-settling 5.83 time constants and the CMFB's DC gain 7.6 dB, with the output
-common mode 55 mV above vcmo. Every other crossing settles in 7.10 time
-constants or more, and the weaker CMFB side is 11.7 uA or more. The phase
-margins of the table above were taken with the loop broken at the sense node,
-which leaves the sense resistors' pole out (residue amplifier note). With the
-loop broken at the CMFB pair's gate, cmfb_loop on this revision's extracted
-core (`signoff sim doc/crossings/crossings.toml cmfb_loop --corner ...
---samples 0`) gives 65.2, 85.5, 69.4, 109.6 and 76.7 degrees at the five
-crossings in the table's order. bias_startup
-still does not run at these five corners, because its post-processing holds
-design currents for the locked corners and the supply and temperature
-crossings only.
+The amplifier's testbenches were run again at the six crossings on this
+revision's extracted core (`signoff sim doc/crossings/crossings.toml ra_gain
+cmfb_loop ra_dc ra_memory --corner ... --samples 0`):
 
-Slow and cold with the passives low (ss_cold_passives_low, `signoff sim
-doc/crossings/crossings.toml BENCH --corner ss_cold_passives_low --samples 0`,
-extracted core) the CMFB loop has a DC gain of -3.81 dB and no crossover, so
-cmfb_phase_margin has no value there. The output common mode sits 98.7 mV
-above vcmo, the amplifier gains 3.736 and it settles 5.51 time constants. The
-row cmfb_dc_gain_crossing of the crossings configuration holds the loop's DC
-gain above 0 dB at this corner. Every other block holds its rows there except
-sub_adc_common_mode (101.5 mV), which misses at every corner, and
-bias_startup, which does not run at the crossings.
+=====================  =====  ========  ========  ======  ========  ========
+crossing               gain   settling  CMFB DC   margin  CM error  weaker
+                              (tc)      gain dB   (deg)   (mV)      side uA
+=====================  =====  ========  ========  ======  ========  ========
+ss_cold_high           4.136  7.37      48.1      71.2    12.3      33.4
+ff_hot_low             3.109  8.00      25.0      77.8    8.9       27.9
+ff_hot_high            3.308  8.64      34.0      73.1    16.3      35.6
+ss_hot_passives_low    2.962  10.22     18.1      82.5    1.8       25.9
+ff_cold_passives_high  4.193  7.23      42.7      79.4    8.3       13.1
+ss_cold_passives_low   3.741  9.26      18.6      72.6    9.0       17.0
+=====================  =====  ========  ========  ======  ========  ========
+
+The schematic table above predates the present CMFB, and its margins were
+taken with the loop broken at the sense node, which leaves the sense
+resistors' pole out. Slow and hot with the passives low the gain stays under
+the specification's 3.0, and this is listed as pending. Every other row of these testbenches holds
+at the six crossings. At ss, -40 C, 1.89 V with the passives low, the supply
+that cmfb_headroom_crossing adds, the CMFB keeps 56.7 degrees, which is also
+listed. The row cmfb_dc_gain_crossing of the crossings configuration holds the
+loop's DC gain above 0 dB slow and cold with the passives low, where the loop
+once lost its gain (residue amplifier note).
+
+The other blocks' testbenches ran at ss_cold_passives_low on this revision,
+and every row holds there except sub_adc_common_mode (101.5 mV), which misses
+at every corner. bias_startup does not run at the six crossings, because its
+post-processing holds design currents for the locked corners and the supply
+and temperature crossings only.
 
 Sub-DAC
 -------
@@ -139,7 +144,8 @@ largest device voltage V (at most 1.95)  1.960         1.791       1.963        
 
 The reference settling row (sub_dac_reference_settling) holds at every
 crossing, at 7.9 ns at most. The device stress exceeds 1.95 V at 1.89 V by up
-to 13 mV (21 mV, 1.971 V, in the rerun with the drawn core), in the booster hold gates (xh1, xh2) and the phi1e buffer, whose
+to 13 mV (21 mV, 1.971 V, in a rerun with the drawn core, `signoff sim
+doc/crossings/crossings.toml dac_stress --corner ... --samples 0`), in the booster hold gates (xh1, xh2) and the phi1e buffer, whose
 nodes overshoot the supply rails on fast edges. This is listed as pending
 with its figure.
 
@@ -158,46 +164,46 @@ ff, 85 C, 1.71 V   `BENCH --corner ff_cold --at temp=85 --at vdd=1.71`
 ff, 85 C, 1.89 V   `BENCH --corner ff_cold --at temp=85`
 =================  =====================================================
 
-ra_gain and cmfb_loop, whose margin is from this revision's cmfb_loop, with
-the loop broken at the CMFB pair's gate:
+ra_gain and cmfb_loop on this revision:
 
 =================  =====  ========  ========  =====  ======  ========
 case               gain   settling  injector  sink   margin  CM error
                           (tc)      (uA)      (uA)   (deg)   (mV)
 =================  =====  ========  ========  =====  ======  ========
-ss, -40 C, 1.89 V  4.134  7.10      31.3      40.8   65.2    1.2
-ff, 85 C, 1.71 V   3.116  8.05      235.0     28.0   85.5    27.4
-ff, 85 C, 1.89 V   3.299  8.93      337.7     35.6   69.4    6.3
+ss, -40 C, 1.89 V  4.136  7.37      33.4      39.4   71.2    12.3
+ff, 85 C, 1.71 V   3.109  8.00      227.6     27.9   77.8    8.9
+ff, 85 C, 1.89 V   3.308  8.64      341.7     35.6   73.1    16.3
 =================  =====  ========  ========  =====  ======  ========
 
-ra_dc over 30 mismatch samples, and bias_startup:
+ra_dc over 30 mismatch samples on this revision, and bias_startup from the
+revision before the CMFB mirror changed:
 
 =================  ===========  ==========  ===========  ========  =============
 case               I_tail·R_L   tail sigma  inverse      start-up  vcmi left
                    worst (V)    over mean   residual     (us)      after 100 ns
                                             worst (LSB)            (%)
 =================  ===========  ==========  ===========  ========  =============
-ss, -40 C, 1.89 V  1.233        2.60%       0.195        0.318     8.18
-ff, 85 C, 1.71 V   2.181        1.22%       0.073        0.086     3.17
-ff, 85 C, 1.89 V   2.880        1.36%       0.160        0.060     1.50
+ss, -40 C, 1.89 V  1.219        2.58%       0.203        0.318     8.18
+ff, 85 C, 1.71 V   2.178        1.23%       0.074        0.086     3.17
+ff, 85 C, 1.89 V   2.891        1.38%       0.131        0.060     1.50
 =================  ===========  ==========  ===========  ========  =============
 
-The weaker side of the CMFB is 17.9 uA at the worst of 30 mismatch samples at
+The weaker side of the CMFB is 20.5 uA at the worst of 30 mismatch samples at
 ss, -40 C, 1.89 V (row cmfb_headroom_crossing holds the nominal sample).
 
 Hot and fast the constant-gm bias raises the core current to 26.8 uA at
 1.71 V and 33.7 uA at 1.89 V, and the tail to about 890 and 1180 uA. The pair
 then runs at gm/Id of 3.2 and 2.6 (schematic operating points), and the
 injectors carry 235 and 338 uA a side, whose output resistance takes part of
-the gain. The gain of 3.12 at ff, 85 C, 1.71 V is the lowest of all cases, 4%
-above the specification's 3.0. At 1.71 V there the CMFB has 19 dB of DC gain,
-and the output common mode sits 27 mV above vcmo, which is 1.085 V there
-(44 mV at the worst of 30 samples). In the schematic the amplifier and bias
+the gain. The gain of 3.11 at ff, 85 C, 1.71 V is the lowest of these cases,
+4% above the specification's 3.0. At 1.71 V there the CMFB has 25 dB of DC
+gain, and the output common mode sits 8.9 mV above vcmo (34 mV at the worst of
+30 samples). In the schematic the amplifier and bias
 draw 1.25 mA at ff, 85 C, 1.71 V and 1.65 mA at 1.89 V. The schematic figures
 are operating points of a scratch copy of the ra_gain testbench with the
 device currents printed (`signoff sim --schematic --corner ff_cold --at
 temp=85 --at vdd=1.71,1.89`).
 
 ra_psrr runs its 30 samples at each locked corner, on the extracted core: the
-worst samples give 53.38 dB at tt, 54.73 dB at ss_hot, 44.26 dB at ss_cold and
-52.72 dB at ff_cold, with the SAR sampling boosters of this revision.
+worst samples give 56.05 dB at tt, 53.15 dB at ss_hot, 47.82 dB at ss_cold and
+48.79 dB at ff_cold on this revision.
