@@ -116,10 +116,7 @@ amplifier core is extracted and the other blocks are schematics; ``logic`` is
 the RTL or the routed logic. Min and max span the four corners and, where a
 row runs mismatch samples, every sample. Typ is the tt figure, or the mean of
 its samples. A row with a single corner is held at tt only. Rows marked not met
-stand on the project's open list with their reasons. The residue amplifier's CMFB changed
-after the run that the tables come from. The README gives this revision's
-figures for the rows that it moved, and with it cmfb_phase_margin and
-overload_recovery are met.
+stand on the project's open list with their reasons.
 
 .. include:: datasheet_tables.rst
 
