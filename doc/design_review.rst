@@ -5,8 +5,8 @@ The plan in Architecture of the pipelined ADC was reviewed before any design
 work, and a second set of cases was raised against the plan and the
 Specification afterwards. Each finding below gives the failing case, its
 severity, the fix or the reason there is none, and the testbench or run that
-covers it. The figures come from one `make check` run on a clean clone of
-this revision and are from the schematic.
+covers it. Each figure comes from the testbench named beside it, at the
+revision that landed its fix, unless the row names a later run.
 
 Findings on the plan
 --------------------
@@ -228,9 +228,8 @@ in the block notes.
      - The cascode node is held as in sar_boot, every stack node is tied,
        and the top-plate reset is a PMOS alone.
      - dac_stress with the inputs at the rails and the overrange conversions
-       (row dac_stress): 2.35 V on the first sized cut, 1.952 V at ff_cold
-       now, where the booster of the bus switch sees its bus dip below vssa.
-       The row is missed by 2 mV and stands on the pending list.
+       (row dac_stress): 2.35 V on the first sized cut, 1.9499 V at ff_cold
+       in the clean-clone CI run of 1c0b063, extracted core.
    * - R14
      - Only the +5Vref/8 comparator was searched.
      - makes the offset figure not the worst comparator
@@ -309,4 +308,4 @@ in the block notes.
        pair in triode.
      - breaks the loop at a crossing
      - Mirror at 1 um length, ratio 0.85; 30 kOhm degeneration.
-     - make crossings, row cmfb_dc_gain_crossing: 18.6 dB.
+     - make crossings, row cmfb_dc_gain_crossing: 18.6 dB, extracted core.

@@ -98,11 +98,12 @@ The vcmi decoupling is 22 pF (12 MIMs of 30 x 30 um). The vcmi buffer in the
 bias is compensated for about 10 pF. A larger decoupling slows the recovery of
 vcmi after an overrange conversion, and with 86 pF the chain's overload error
 was 1.26 LSB at ss_cold (chain note). With 22 pF the booster of the array-a
-bus switch (xbsa, device xh2) reaches 1.9524 V from gate to source in
-dac_stress at ff_cold, with the inputs at the rails. That figure falls only
-slowly with the decoupling: 1.9506, 1.9500, 1.9496 and 1.9487 V with 29, 43,
-86 and 173 pF (scratch copies of the ff_cold dac_stress deck, schematic). The
-missing margin is therefore the booster's and stays open. The first conversion
+bus switch (xbsa, device xh2) reached 1.9524 V from gate to source in
+dac_stress at ff_cold, with the inputs at the rails, in an earlier revision.
+That figure falls only slowly with the decoupling: 1.9506, 1.9500, 1.9496 and
+1.9487 V with 29, 43, 86 and 173 pF (scratch copies of the ff_cold dac_stress
+deck, schematic), so the margin is the booster's. dac_stress gives 1.9499 V
+at ff_cold in the clean-clone CI run of 1c0b063 (extracted amplifier core). The first conversion
 after a testbench's operating point moves the charge of the floating top
 plates into vcmi (see Design failures), so the chain testbench converts only
 after 16 lead-in conversions. The figures under Results were taken with 173 pF

@@ -217,8 +217,9 @@ integrates with gear, because with the trapezoidal rule Icarus saw time go
 back at ss_cold, which voids the run. A corner took 18 to 21 minutes in the
 runs below, with eight other runs on the machine.
 
-Figures from `signoff sim signoff/pipeline_adc.toml stage_stress --corner
-CORNER` on this revision, with the extracted amplifier core and the other
+Figures from the stage_stress runs of the clean-clone CI run of commit
+1c0b063 (`signoff run`, as `signoff sim signoff/pipeline_adc.toml stage_stress
+--corner CORNER` runs it), with the extracted amplifier core and the other
 blocks as schematics:
 
 ========  =============  =========  ===============  ==============================
@@ -231,9 +232,9 @@ ss_hot    1.821          1.846      1.8              half-step up inverter
                                                      (xg0.xiu), 1.846 V
 ss_cold   1.851          1.896      1.45             xg0.xiu, 1.896 V; the
                                                      amplifier at the rails,
-                                                     2.061 V
+                                                     2.058 V
 ff_cold   1.998          2.009      0                SAR comparator output
-                                                     inverter, 2.067 V
+                                                     inverter, 2.066 V
 ========  =============  =========  ===============  ==============================
 
 Both rows hold at tt, ss_hot and ss_cold and miss at ff_cold. There the logic
